@@ -69,6 +69,19 @@ def code_errors(codes, edges, tone, delay):
     return numpy.asarray(codes) - ideal
 
 
+def tone_gain(codes, edges, tone):
+    """Amplitude of the tone in the codes, in volts through the ideal step, over the source's."""
+    codes = numpy.asarray(codes, dtype=float)
+    edges = numpy.asarray(edges, dtype=float)
+    if codes.ndim != 1 or codes.shape != edges.shape or len(codes) < 8:
+        raise ValueError("the gain needs one edge for each code, and eight codes at least")
+    if not numpy.all(numpy.isfinite(codes)) or codes.min() < 0 or codes.max() > THRESHOLDS:
+        raise ValueError(f"the codes are not all between 0 and {THRESHOLDS}")
+    if tone.amplitude <= 0:
+        raise ValueError("the source tone has no amplitude")
+    return sine_fit(edges, codes, tone.frequency).amplitude * STEP / tone.amplitude
+
+
 def worst_error(errors):
     """Largest error in magnitude, in LSB."""
     errors = numpy.asarray(errors)

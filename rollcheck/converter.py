@@ -83,6 +83,7 @@ def analyse(table, vdd, record=RECORD, tone_bin=TONE_BIN):
         "enob": enob.enob(codes, tone_bin),
         "max_code_error": aperture.worst_error(errors),
         "aperture_ps": delay * 1e12,
+        "tone_gain": aperture.tone_gain(codes, edges, tone),
     }
 
     # Compare kept test-mode codes with normal-mode codes of the same tone phase

@@ -44,3 +44,28 @@ def test_fit_needs_codes():
         aperture.fit_delay(numpy.full(64, 7), EDGES, tone())
     with pytest.raises(ValueError):
         aperture.worst_error([])
+
+
+@pytest.mark.parametrize("phase", [0.4, 2.9])
+def test_tone_gain_of_ideal_codes(phase):
+    codes = aperture.quantize(tone(phase)(EDGES + 60e-12))
+    assert 0.985 <= aperture.tone_gain(codes, EDGES, tone(phase)) <= 1.015
+
+
+def test_tone_gain_of_half_amplitude():
+    half = aperture.Tone(0.86, 0.151 / 2, 31 / 64 * 1e9, 0.4)
+    codes = aperture.quantize(half(EDGES))
+    assert aperture.tone_gain(codes, EDGES, tone()) == pytest.approx(0.5, abs=0.03)
+
+
+def test_tone_gain_rejects_garbled_codes():
+    codes = aperture.quantize(tone()(EDGES)).astype(float)
+    with pytest.raises(ValueError):
+        aperture.tone_gain(codes[:40], EDGES, tone())
+    bad = codes.copy()
+    bad[10] = numpy.nan
+    with pytest.raises(ValueError):
+        aperture.tone_gain(bad, EDGES, tone())
+    bad[10] = 23
+    with pytest.raises(ValueError):
+        aperture.tone_gain(bad, EDGES, tone())

@@ -69,6 +69,7 @@ def test_clean_run():
     record = codes[140 - 64 - 1:140 - 1]
     assert figures["enob"] == pytest.approx(enob.enob(record, 31), abs=1e-9)
     assert figures["max_code_error"] == 0
+    assert figures["tone_gain"] == pytest.approx(1.0, abs=0.015)
     # The clock crosses mid-rail halfway up its 20 ps ramp
     assert figures["aperture_ps"] == pytest.approx(120 - 10, abs=3)
     assert figures["test_mismatches"] == 0
