@@ -6,7 +6,7 @@ CELLS := ladder bias preamp comparator srlatch clkbuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/rollcheck.toml
 
-.PHONY: all build netlists converter test unit signoff pending clean
+.PHONY: all build netlists converter test unit signoff pending crossings clean
 
 all: converter
 
@@ -23,8 +23,15 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit line"; rm -f $@; exit 1; }
 
 # Run the converter at tt and print its figures
+# signoff sim exits 1 when a row misses, so the run counts as failed only
+# when it printed no figures.
 converter: build
-	signoff sim $(CONFIG) converter --corner tt
+	@mkdir -p build/main
+	signoff sim $(CONFIG) converter --corner tt 2>&1 | tee build/main/converter_tt.log; true
+	@grep -q '^converter tt: .*enob=' build/main/converter_tt.log || { echo "converter: the run printed no figures"; exit 1; }
+	@if grep -q ', missed' build/main/converter_tt.log; then \
+	    echo "Rows missed at tt:"; grep ', missed' build/main/converter_tt.log | sed 's/^row /  /; s/,.*//'; \
+	else echo "No row missed at tt."; fi
 
 # Run every test and the whole sign-off
 test: build unit rtl-test signoff
@@ -34,10 +41,24 @@ unit:
 
 signoff: build pending
 	signoff run $(CONFIG)
+	signoff run signoff/array.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Run each block's shortest bench at the crossing corners, outside CI
+CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_BENCHES := bias preamp decision clock offset
+
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+
+build/crossings/%.log: build
+	@mkdir -p $(@D)
+	@rm -f $@
+	for corner in $(CROSSING_CORNERS); do \
+	    signoff sim crossings/crossings.toml $* --corner $$corner --samples 0 2>&1 | tee -a $@; \
+	done
 
 clean:
 	rm -rf build

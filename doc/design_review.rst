@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had
 no part in it and read only the specification and the plan. They worked
-concrete cases through it by reading and arithmetic. A second review of the
-same kind added cases 11 to 13. Each finding below changed the plan, and no
+concrete cases through it by reading and arithmetic. The first schematic
+landing was then read as a design review of its own, with its netlists,
+benches and waveforms, which added cases 11 to 14. A second reading of the
+plan added cases 15 to 17. Each finding below changed the plan, and no
 requirement was eased. The last column names the test or run that covers the
 case, or the open item in ``signoff/pending`` where that part is not built yet.
 
@@ -98,6 +100,35 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
      - ``rtl/encoder_tb.sv``; converter ``test_mismatches`` reads TOUT at
        TSTB edges
    * - 11
+     - The Nyquist tone is compressed in the codes (0.96, 0.85, 0.79 and 0.95
+       of the source's amplitude at tt, ss, ss_cold and ff), so ss_cold
+       misses the ENOB row. The preamp recovers from its saturated output
+       swing about 200 ps after VIN crosses the tap at ss_cold.
+     - serious
+     - Redesign the preamp so that its output recovers within a fraction of
+       the dwell time at the tone's peak. Not done yet.
+     - row ``tone_gain`` (converter), open; RECOVERY_COVER
+   * - 12
+     - The leaf schematics are grids of devices joined only by labels, and
+       four were typed out by a script, so the topology can't be read.
+     - minor
+     - SCHEMATIC_FIX
+     - SCHEMATIC_COVER
+   * - 13
+     - Power stands at 13.65 of 14 mW at tt, and the clock buffer alone draws
+       3.7 mA, so any current added to mend case 11 breaks the power row.
+     - serious
+     - Cut the clock load first and print the power split. Not done yet.
+     - row ``power``; open item ``budget_clock_power``
+   * - 14
+     - The encoder's cell netlist takes its fan-out and clock buffers from
+       the project's own script, so the power run and the capture timing rest
+       on a tree that no flow built or timed.
+     - minor
+     - The power bench takes the flow's routed netlist, and the script keeps
+       only the kit's pin order. Not done yet.
+     - open items ``flow`` and ``capture_window``
+   * - 15
      - The d_cosim encoder has no clock tree. A routed tree adds about 0.3 ns
        at ss, so the real flops may capture after slices with large overdrive
        already show the next sample.
@@ -107,7 +138,7 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
        flow's constraints.
      - row ``capture_margin`` (converter) without the tree; the tree delay
        and the flow constraints are open (item ``capture_window``)
-   * - 12
+   * - 16
      - The only sign-off configuration is for schematics, so an array layout
        with an LVS error, or with long wires that slow the decision, would
        never be gated.
@@ -116,7 +147,7 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
        extraction, and converter and decision benches on the extracted
        netlist.
      - open item ``layout``
-   * - 13
+   * - 17
      - A metastable thermometer bit at tap 8 feeds the one-hot terms of both
        codes 7 and 8, so the output can read 15 or 0.
      - serious
