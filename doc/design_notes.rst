@@ -138,3 +138,25 @@ The slice loaded T with 20 fF for its route to the encoder, and the array
 loaded the same route again from its floorplan. The slice now carries only its
 internal wires, the array the 40 um route, and the encoder wrapper the flop
 input. Decision time at ss, -40 C fell from 353 ps to 323 ps.
+
+Tone compressed by slow preamp recovery
+---------------------------------------
+
+The converter's codes held only 0.79 of the Nyquist tone's amplitude at
+ss_cold. The recovery bench shows the cause on the slice at tap 15. Its
+preamp output sits near -435 mV while VIN is 250 mV below the tap, and
+crosses zero 178 ps after VIN crosses the tap, against 91 ps from a 10 mV
+step. At the tone's peak VIN stays above tap 15 for only about 230 ps, so the
+comparator often decides before the output has turned. The preamp is not
+redesigned yet, and the ``recovery`` and ``tone_gain`` rows stay open.
+
+Pair in triode when fast and hot at low supply
+----------------------------------------------
+
+The crossing runs put the conducting pair device at tap 15 into triode at
+ff, 125 C and 1.08 V (-130 mV) and at ss, 125 C with fast passives (-52 mV).
+The rppd resistor of the constant-gm reference is low there, so the tail
+current rises to about 300 uA, and its load drop grows while the supply is
+at its lowest. The input load rises to 1.4 to 1.5 pF as a result. This is
+not mended yet. The fast and hot case is an own row of the sign-off, and the
+passives case is an open item.

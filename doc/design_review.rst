@@ -107,7 +107,7 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
      - serious
      - Redesign the preamp so that its output recovers within a fraction of
        the dwell time at the tone's peak. Not done yet.
-     - row ``tone_gain`` (converter), open; RECOVERY_COVER
+     - row ``tone_gain`` (converter), open; row ``recovery`` (recovery bench), open
    * - 12
      - The leaf schematics are grids of devices joined only by labels, and
        four were typed out by a script, so the topology can't be read.

@@ -74,8 +74,9 @@ OPEN means that everything that failed is on the list of open items in
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the netlists, the encoder and its cell netlist, then runs the converter bench at tt and prints its figures |
-| `make test` | Builds everything, runs the unit tests and the encoder's RTL bench, prints the open items and runs `signoff run signoff/rollcheck.toml` whole (this is what CI runs, through `.ci/run`) |
+| `make` | Builds the netlists, the encoder and its cell netlist, then runs the converter bench at tt, prints its figures and names the rows that it misses. It fails only when the run prints no figures. It takes about 17 minutes on one core. |
+| `make test` | Builds everything, runs the unit tests and the encoder's RTL bench, prints the open items and runs `signoff run` whole on `signoff/rollcheck.toml` and `signoff/array.toml` (this is what CI runs, through `.ci/run`) |
+| `make crossings` | Runs the bias, preamp, decision, clock and offset benches at the crossing corners of `crossings/crossings.toml`, outside CI, with logs in `build/crossings/`. Its results are in `doc/crossings.rst`. Use `make -j5 crossings` to run the benches side by side. |
 
 `signoff sim signoff/rollcheck.toml BENCH --corner tt` runs one bench at one
 corner while you work.
@@ -108,15 +109,16 @@ position 17m mod 64 of the record.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells (ladder, bias, preamp, comparator, srlatch, clkbuf). `frontend.py` types out the bias, preamp, comparator and SR latch schematics from its device tables. |
+| `xschem/` | Leaf cells (ladder, bias, preamp, comparator, srlatch, clkbuf) XSCHEM_NOTE |
 | `spice/` | Hand-written upper levels (slice, array, rollcheck) and the encoder's d_cosim wrapper |
 | `rtl/` | Encoder and its self-checking bench |
 | `synth/` | Yosys script and the script that writes the encoder's kit-cell netlist |
 | `benches/` | ngspice decks and their post scripts |
 | `rollcheck/` | ENOB, aperture fit and the benches' waveform analysis |
-| `signoff/` | Sign-off configuration, the locked limits and the open items |
+| `signoff/` | Sign-off configurations (the converter on schematics, and the slice array that is to be drawn), the locked limits and the open items |
+| `crossings/` | Configuration of the crossing corners, used only by `make crossings` |
 | `tests/` | Unit tests and their cases |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes and the crossing runs |
 
 ## CPU time
 
