@@ -112,8 +112,11 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
      - The leaf schematics are grids of devices joined only by labels, and
        four were typed out by a script, so the topology can't be read.
      - minor
-     - SCHEMATIC_FIX
-     - SCHEMATIC_COVER
+     - Each leaf cell is drawn as its circuit, with wires, pins on its
+       ports, a few named inner nodes and the reason for each size beside
+       its device. The generator is deleted.
+     - the schematics in ``xschem/``; their netlists were compared device
+       by device with the generated ones and are equal
    * - 13
      - Power stands at 13.65 of 14 mW at tt, and the clock buffer alone draws
        3.7 mA, so any current added to mend case 11 breaks the power row.

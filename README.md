@@ -109,7 +109,7 @@ position 17m mod 64 of the record.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells (ladder, bias, preamp, comparator, srlatch, clkbuf) XSCHEM_NOTE |
+| `xschem/` | Leaf cells (ladder, bias, preamp, comparator, srlatch, clkbuf), each drawn as its circuit with wires |
 | `spice/` | Hand-written upper levels (slice, array, rollcheck) and the encoder's d_cosim wrapper |
 | `rtl/` | Encoder and its self-checking bench |
 | `synth/` | Yosys script and the script that writes the encoder's kit-cell netlist |
