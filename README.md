@@ -32,36 +32,41 @@ over temperature.
 ## Results
 
 Every figure below is from a schematic simulation (no layout is drawn yet),
-made by `make test` on 2026-12-24, whose `signoff run signoff/rollcheck.toml`
-ended SIGNOFF OPEN. The rows not met, and every part of the specification not
-built yet (the SystemVerilog model, the agreement and reorder figures, the
-logic bench, the OpenROAD flow, the layout and the datasheet), are listed
-with their reasons in `signoff/pending`. Figures from the model and from an
-extracted layout do not exist yet.
+made by the `.ci/run` of this version in a fresh clone on 2026-12-24, whose
+`make test` ended SIGNOFF OPEN on `signoff/rollcheck.toml` and on
+`signoff/array.toml`. The figures of the crossing corners, made by
+`make crossings`, are in `doc/crossings.rst`. The rows not met, and every part
+of the specification not built yet (the SystemVerilog model, the agreement
+and reorder figures, the logic bench, the OpenROAD flow, the array layout and
+the datasheet), are listed with their reasons in `signoff/pending`. Figures
+from the model and from an extracted layout do not exist yet.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
 | ENOB, 64-point record (converter) | at least 3.5 bit | 3.67 | 3.61 | 3.24 | 3.76 | missed at ss_cold |
 | Largest code error against the ideal quantizer at the fitted aperture delay (converter) | at most 1 LSB | 1 | 1 | 2 | 1 | missed at ss_cold |
+| Tone amplitude in the codes over the source's (converter) | at least 0.95 | 0.959 | 0.853 | 0.790 | 0.945 | missed at ss, ss_cold and ff |
 | Test-mode codes differing from normal-mode codes, 7 kept codes (converter) | 0 | 0 | 0 | 0 | 0 | met |
-| Aperture delay from the CLK pin (converter) | figure only | -68 ps | -38 ps | -70 ps | -91 ps | |
 | Tap 8 ripple with the Nyquist tone (converter) | at most 2 mV | 2.10 | 1.78 | 1.36 | 2.63 | missed at tt and ff |
 | Capture margin, 190 ps setup and 100 ps hold, no clock tree (converter) | at least 0 ps | 204 | 36 | 19 | 204 | met |
+| Preamp recovery from 250 mV below tap 15 at the Nyquist slew (recovery) | at most 115 ps | 161 | 145 | 178 | 153 | missed |
 | Missing codes on a slow full-range ramp (ramp) | 0 | 0 | | | | met |
 | Power, every supply and reference pin, encoder as kit cells (power) | at most 14 mW | 13.65 | | | | met |
-| Offset sigma at tap 1, 30 mismatch samples (offset) | at most 4 mV | 2.50 to 2.85 over the four corners | | | | met |
-| Offset sigma at tap 8, 30 samples (offset) | at most 4 mV | 2.81 to 3.01 over the four corners | | | | met |
-| Offset sigma at tap 15, 30 samples (offset) | at most 4 mV | 2.22 to 3.02 over the four corners | | | | met |
+| Offset sigma at tap 1, 30 mismatch samples (offset) | at most 4 mV | 2.71 | 2.85 | 2.65 | 3.04 | met |
+| Offset sigma at tap 8, 30 samples (offset) | at most 4 mV | 3.28 | 3.35 | 3.10 | 3.49 | met |
+| Offset sigma at tap 15, 30 samples (offset) | at most 4 mV | 2.94 | 3.41 | 2.91 | 2.96 | met |
 | Decision time at 5 mV overdrive (decision) | at most 350 ps at ss, ss_cold | | 300 | 323 | | met |
 | Bias start-up, 10 ns and 100 us supply ramps (bias) | at most 1000 ns | 141 | 604 | 166 | 304 | met |
 | Preamp gain at tap 8 (preamp) | at least 4 at ss, ss_cold | | 3.63 | 3.89 | | missed |
 | Preamp bandwidth, loaded (preamp) | at least 3 GHz at ss, ss_cold | | 2.02 | 1.79 | | missed |
 | Tail headroom at tap 1 (preamp) | at least 50 mV at ss, ss_cold | | 52.4 | 124 | | met |
 | Pair saturation at tap 15, full switch (preamp) | at least 0 mV at ss, ss_cold | | -38.4 | 231 | | missed at ss |
+| Pair saturation at tap 15, ff at 125 C and 1.08 V (preamp) | at least 0 mV | | | | -130 | missed |
 | Input load of the 15 pairs (preamp) | at most 1.0 pF | 1.06 | 1.35 | 0.85 | 0.96 | missed at tt and ss |
+| Input load of the 15 pairs, ff at 125 C and 1.08 V (preamp) | at most 1.0 pF | | | | 1.54 | missed |
 | Clock skew at the slices (clock) | at most 5 ps | 0.56 | 0.67 | 0.35 | 0.46 | met |
 | Clock edge at the slices, 10 to 90% (clock) | at most 40 ps | 27.1 | 38.4 | 34.7 | 19.4 | met |
-| CLKD after CLKA (clock) | 600 ps at ss, ss_cold to 900 ps at ff | 728 | 861 | 816 | 650 | met |
+| CLKD after CLKA (clock) | 600 ps at ss, ss_cold to 900 ps at ff | | 861 | 816 | 650 | met |
 
 ## Commands
 
@@ -123,8 +128,10 @@ position 17m mod 64 of the record.
 ## CPU time
 
 Each bench run is one single-threaded ngspice job. The times below are the
-wall-clock seconds of each run in the same `make test`, with one job on each
-of 8 cores, which equals its CPU time. The whole `.ci/run` took 26 minutes.
+wall-clock seconds of each run in an earlier `make test` with one job on each
+of 8 cores, which equals its CPU time, and the signoff sim runs of the
+recovery bench. They were not measured again in this version's `.ci/run`,
+which took 28.5 minutes in all.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
@@ -133,6 +140,7 @@ of 8 cores, which equals its CPU time. The whole `.ci/run` took 26 minutes.
 | offset | 120 | 7 to 12 | 960 |
 | ramp | 1 | 610 | 610 |
 | clock | 4 | 46 to 54 | 200 |
-| preamp | 4 | 16 to 20 | 72 |
+| preamp | 5 | 16 to 20 | 90 |
+| recovery | 4 | 15 to 17 | 63 |
 | decision | 2 | 6 | 12 |
 | bias | 4 | 3 | 11 |
