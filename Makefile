@@ -48,7 +48,7 @@ pending:
 	@cat signoff/pending
 
 # Run each block's shortest bench at the crossing corners, outside CI
-CROSSING_CORNERS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_CORNERS := ss_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_BENCHES := bias preamp decision clock offset
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)

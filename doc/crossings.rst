@@ -19,7 +19,7 @@ and the whole converter was not run at these corners.
      - Supply
      - Temperature
      - Resistors and capacitors
-   * - slow_cold
+   * - ss_cold
      - ss
      - 1.08 V
      - -40 C
@@ -50,7 +50,7 @@ Figures that miss a row of the sign-off are marked with "(missed)".
 
    * - Block (bench)
      - Figure
-     - slow_cold
+     - ss_cold
      - fast_hot_low
      - slow_fast_passives
      - fast_slow_passives
@@ -127,8 +127,8 @@ Figures that miss a row of the sign-off are marked with "(missed)".
      - 0.63, 0.63, 0.63
      - -0.13, -0.13, -0.13
 
-The slow_cold crossing is the sign-off corner ss_cold, so its figures repeat
-that corner's.
+The slow and cold crossing is the sign-off corner ss_cold itself, so the
+crossing configuration adds only the other three corners.
 
 What the crossings show
 -----------------------
