@@ -6,7 +6,7 @@ CELLS := ladder bias preamp comparator srlatch clkbuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/rollcheck.toml
 
-.PHONY: all build netlists converter test unit signoff pending crossings clean
+.PHONY: all build netlists converter test unit rules signoff pending crossings clean
 
 all: converter
 
@@ -38,6 +38,16 @@ test: build unit rtl-test signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Check the array's GDS with the project's own rule scripts
+# Both scripts run, and the target fails if either finds a violation.
+ARRAY_GDS := build/layout/array.gds
+
+rules: layout
+	@status=0; \
+	$(PYTHON) layout/rules/lu_b.py $(ARRAY_GDS) || status=1; \
+	$(PYTHON) layout/rules/wide_space.py $(ARRAY_GDS) || status=1; \
+	exit $$status
 
 signoff: build pending
 	signoff run $(CONFIG)
