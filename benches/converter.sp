@@ -9,8 +9,10 @@ Rollcheck converter at the Nyquist tone
 vtone tone_source 0 sin({tone_offset} {tone_amplitude} {tone_frequency} 0 0 {tone_degrees})
 rtone tone_source vin 50
 
-* Test mode after the normal-mode record
-.param test_start={82*period+0.2n} stop={205*period}
+* Test mode after nine clocks of warm-up, for 120 clocks
+* DOUT keeps its own path in test mode, so the record and the kept codes
+* come from the same clocks.
+.param test_start={9*period+0.2n} stop={test_start+122*period}
 vtest test_source 0 pwl(0 0 {test_start} 0 {test_start+clock_edge} {dvdd})
 rtest test_source test 50
 
@@ -24,6 +26,12 @@ save v(clk) v(tone_source) v(rst_n) v(test) v(dclk) v(tstb) v(xconverter.clkd) v
 + v(xconverter.t1) v(xconverter.t2) v(xconverter.t3) v(xconverter.t4) v(xconverter.t5)
 + v(xconverter.t6) v(xconverter.t7) v(xconverter.t8) v(xconverter.t9) v(xconverter.t10)
 + v(xconverter.t11) v(xconverter.t12) v(xconverter.t13) v(xconverter.t14) v(xconverter.t15)
+
+* Keep the truncation error tolerance at its default of 7
+* ngspice lowers trtol to 1 for the whole circuit when it holds XSPICE
+* devices, which took 75% more CPU time here without moving a figure beyond
+* its noise. The encoder's bridges still set breakpoints at their edges.
+set xtrtol=7
 run
 
 * Name the columns for the post script

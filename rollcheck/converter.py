@@ -1,7 +1,5 @@
 """Converter run figures."""
 
-import math
-
 import numpy
 
 from . import aperture, enob, waves
@@ -9,6 +7,11 @@ from . import aperture, enob, waves
 # Encoder timing
 LATENCY = 4          # DOUT of a sample appears after its fourth CLKD edge, the capture edge being the first
 STROBE_DELAY = 8     # TSTB toggles this many clocks after each TOUT update
+DECIMATION = 17
+
+# Test-mode run, and the kept codes that it holds
+TEST_RUN = 120
+KEPT = 7
 
 # Flop window from the slow Liberty of sg13g2_dfrbpq_1 at its fastest slews
 SETUP = 190e-12
@@ -60,18 +63,34 @@ def analyse(table, vdd, record=RECORD, tone_bin=TONE_BIN):
     period = float(numpy.median(numpy.diff(clocks)))
     tone = aperture.sine_fit(time, table["vsrc"], tone_bin / record / period)
 
-    # Take the normal-mode record just before TEST rises
+    # Check reset and the length of the test-mode run
     resets = waves.crossings(time, table["rst_n"], level)
     tests = waves.crossings(time, table["test"], level)
     if len(resets) != 1 or len(tests) != 1:
         raise RunError(f"RST_N rose {len(resets)} times and TEST {len(tests)} times, not once each")
+    if waves.crossings(time, table["test"], level, rising=False).size:
+        raise RunError("TEST fell during the run")
+    if time[-1] - tests[0] < TEST_RUN * period:
+        raise RunError(f"TEST is high for {(time[-1] - tests[0]) / period:.1f} clocks, less than {TEST_RUN}")
+
+    # Map each sample to the DCLK edge that shows it on DOUT
     captures = numpy.searchsorted(dclks, clocks, side="right")
-    last = last_before(clocks, tests[0] - period)
-    first = last - record + 1
-    if first < 0 or dclks[captures[first]] < resets[0] + period:
-        raise RunError("the record starts before the encoder leaves reset")
     visible = captures + LATENCY - 1
-    if visible[last] >= len(dclks):
+    sample_of_edge = {int(edge): sample for sample, edge in enumerate(visible)}
+
+    # Find the first kept sample from the first strobe
+    strobes = [t for t in waves.changes(time, table["tstb"], level) if t > tests[0]]
+    if not strobes:
+        raise RunError("TSTB never toggled in test mode")
+    first = sample_of_edge.get(last_before(dclks, strobes[0]) - STROBE_DELAY)
+    if first is None:
+        raise RunError("the first strobe follows no code update")
+
+    # Take the record from the first kept sample on
+    last = first + record - 1
+    if dclks[captures[first]] < resets[0] + period:
+        raise RunError("the record starts before the encoder leaves reset")
+    if last >= len(clocks) or visible[last] >= len(dclks):
         raise RunError("the run ends before the last code of the record appears")
     codes = codes_after(table, DOUT, dclks[visible[first:last + 1]], period, level)
     edges = clocks[first:last + 1]
@@ -86,24 +105,21 @@ def analyse(table, vdd, record=RECORD, tone_bin=TONE_BIN):
         "tone_gain": aperture.tone_gain(codes, edges, tone),
     }
 
-    # Compare kept test-mode codes with normal-mode codes of the same tone phase
-    sample_of_edge = {int(edge): sample for sample, edge in enumerate(visible)}
-    normal = dict(zip(range(first, last + 1), codes))
-    strobes = [t for t in waves.changes(time, table["tstb"], level) if t > tests[0]]
+    # Compare each kept code with DOUT of its sample
+    # The m-th strobe must show sample first + 17m, because the tester places
+    # kept codes by that spacing. DOUT keeps its own path in test mode, so it
+    # gives the normal-mode code of every sample.
     mismatches = kept = 0
-    for strobe in strobes:
-        update = last_before(dclks, strobe) - STROBE_DELAY
-        sample = sample_of_edge.get(update)
-        if sample is None or sample <= last:
-            continue
-        reference = sample - record * math.ceil((sample - last) / record)
-        if reference < first:
-            raise RunError(f"kept sample {sample} has no normal-mode sample of its phase")
+    for index, strobe in enumerate(strobes):
+        sample = first + DECIMATION * index
+        if sample >= len(visible) or visible[sample] >= len(dclks) or dclks[visible[sample]] + period / 2 > strobe:
+            break
         held = codes_after(table, TOUT, [strobe], period, level)[0]
-        mismatches += int(held != normal[reference])
+        normal = codes_after(table, DOUT, dclks[visible[sample:sample + 1]], period, level)[0]
+        mismatches += int(held != normal)
         kept += 1
-    if kept < 5:
-        raise RunError(f"only {kept} kept codes in test mode")
+    if kept < KEPT:
+        raise RunError(f"only {kept} kept codes in test mode, fewer than {KEPT}")
     figures["test_mismatches"] = mismatches
     figures["kept_codes"] = kept
 

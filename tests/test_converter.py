@@ -29,7 +29,7 @@ def steps(time, changes, values):
     return out
 
 
-def synthetic_run(delay=120e-12, decision=300e-12, clkd_after=750e-12, tout_slip=0, cycles=230, test_at=140):
+def synthetic_run(delay=120e-12, decision=300e-12, clkd_after=750e-12, tout_slip=0, cycles=134, test_at=5, ring=17):
     time = numpy.arange(0, cycles * PERIOD, STEP)
     clocks = 0.5e-9 + numpy.arange(cycles) * PERIOD
     table = {"time": time, "clk": pulse(time, clocks, PERIOD / 2), "vsrc": TONE(time)}
@@ -51,7 +51,7 @@ def synthetic_run(delay=120e-12, decision=300e-12, clkd_after=750e-12, tout_slip
 
     # Kept codes in test mode
     first = test_at + 3
-    updates = list(range(first + converter.LATENCY - 1, cycles, 17))
+    updates = list(range(first + converter.LATENCY - 1, cycles, ring))
     held = numpy.zeros(cycles, int)
     strobe = numpy.zeros(cycles, int)
     for update in updates:
@@ -66,21 +66,32 @@ def synthetic_run(delay=120e-12, decision=300e-12, clkd_after=750e-12, tout_slip
 def test_clean_run():
     table, codes = synthetic_run()
     figures = converter.analyse(table, VDD)
-    record = codes[140 - 64 - 1:140 - 1]
+    record = codes[5 + 3:5 + 3 + 64]
     assert figures["enob"] == pytest.approx(enob.enob(record, 31), abs=1e-9)
     assert figures["max_code_error"] == 0
     assert figures["tone_gain"] == pytest.approx(1.0, abs=0.015)
     # The clock crosses mid-rail halfway up its 20 ps ramp
     assert figures["aperture_ps"] == pytest.approx(120 - 10, abs=3)
     assert figures["test_mismatches"] == 0
-    assert figures["kept_codes"] == 5
+    assert figures["kept_codes"] == 7
     assert figures["tap_ripple_mv"] == pytest.approx(1.0, abs=0.05)
     assert figures["capture_margin_ps"] == pytest.approx(750 - 300 - 190, abs=25)
 
 
+def test_record_starts_at_first_kept_sample():
+    table, codes = synthetic_run(test_at=9)
+    figures = converter.analyse(table, VDD)
+    assert figures["enob"] == pytest.approx(enob.enob(codes[12:76], 31), abs=1e-9)
+
+
 def test_late_tout_is_counted():
     table, _ = synthetic_run(tout_slip=1)
-    assert converter.analyse(table, VDD)["test_mismatches"] >= 3
+    assert converter.analyse(table, VDD)["test_mismatches"] >= 5
+
+
+def test_long_ring_is_counted():
+    table, _ = synthetic_run(ring=18, cycles=140)
+    assert converter.analyse(table, VDD)["test_mismatches"] >= 5
 
 
 def test_late_decision_gives_negative_margin():
@@ -103,6 +114,20 @@ def test_missing_net_fails():
 
 
 def test_short_test_run_fails():
-    table, _ = synthetic_run(cycles=170)
-    with pytest.raises(converter.RunError, match="kept codes"):
+    table, _ = synthetic_run(cycles=120)
+    with pytest.raises(converter.RunError, match="less than 120"):
+        converter.analyse(table, VDD)
+
+
+def test_silent_strobe_fails():
+    table, _ = synthetic_run()
+    table["tstb"] = numpy.zeros_like(table["time"])
+    with pytest.raises(converter.RunError, match="TSTB"):
+        converter.analyse(table, VDD)
+
+
+def test_test_dropping_fails():
+    table, _ = synthetic_run()
+    table["test"] = numpy.where(table["time"] > 100e-9, 0.0, table["test"])
+    with pytest.raises(converter.RunError, match="TEST fell"):
         converter.analyse(table, VDD)
