@@ -160,3 +160,65 @@ current rises to about 300 uA, and its load drop grows while the supply is
 at its lowest. The input load rises to 1.4 to 1.5 pF as a result. This is
 not mended yet. The fast and hot case is an own row of the sign-off, and the
 passives case is an open item.
+
+Converter run too long for the main command
+-------------------------------------------
+
+The converter bench ran 205 clocks, a normal-mode record after 17 clocks of
+warm-up and then 123 clocks of test mode, and took 1191 CPU seconds at tt and
+1083 at ss_cold. Its 95,100 time points were set by the truncation error
+rather than the 5 ps step, which bound only 12% of them, and ngspice had
+lowered trtol from 7 to 1 for the whole circuit because the encoder runs in
+XSPICE. On the first 30 clocks the run took 193 s with trtol at 1, 110 s with
+``set xtrtol=7`` and 106 s with a 20 ps step as well, so the deck keeps the
+5 ps step and sets ``xtrtol``.
+
+The encoder's DOUT path (capture, majority, one-hot and OR stages) does not
+depend on TEST, and TOUT is loaded with the code that DOUT takes on the same
+edge. The record is therefore taken from DOUT inside the test-mode run, from
+the first kept sample on, and TEST rises after nine clocks of warm-up. The
+run is 131 clocks. The post script fails unless TEST stays high for at least
+120 clocks and at least 7 codes are kept, and it compares the m-th kept code
+with DOUT of the sample 17m clocks after the first kept one.
+
+The figures below are from the schematic, made by
+``signoff sim signoff/rollcheck.toml converter --corner tt`` (and
+``--corner ss_cold``) before and after the change, with CPU seconds from
+``/usr/bin/time`` while other jobs shared the machine.
+
+================== ============ ============ ============ ============
+Figure             tt, before   tt, after    ss_cold,     ss_cold,
+                                             before       after
+================== ============ ============ ============ ============
+enob               3.6693       3.6693       3.2432       3.2432
+tone_gain          0.95936      0.95936      0.79021      0.79021
+max_code_error     1            1            2            2
+aperture_ps        -67.826      -67.831      -70.307      -70.317
+test_mismatches    0 (7 kept)   0 (7 kept)   0 (7 kept)   0 (7 kept)
+tap_ripple_mv      2.1021       2.1069       1.3582       1.3532
+capture_margin_ps  204.18       196.62       18.55        33.37
+CPU seconds        1191         432          1083         389
+================== ============ ============ ============ ============
+
+The capture margin is set by one slow decision close to its threshold (T15
+at tt, T6 at ss_cold), whose time moves from one period of the tone to the
+next. In the run before the change the same tone phase gave 204.2 and
+198.8 ps at tt, and 18.6, 42.9 and 54.6 ps at ss_cold, so the changes of
+the margin stay within that spread. The tap ripple moved by 5 uV, against
+2 uV between record windows of one run.
+
+AVDD split by device currents
+-----------------------------
+
+The IP has one AVDD pin, so the power bench takes the clock buffer's and
+the bias's shares from the static currents that their PMOS sources and bulks
+draw from AVDD (the PSP operating-point values ``ise`` and ``ibe``), and the
+slices take the rest of the AVDD power. These static currents leave out the
+charging current of the devices' own capacitances and, on fast edges, read
+high. A single inverter with 30 ps edges showed 11% more static source
+current than its supply delivered. In a 12-clock run of the power bench at tt
+with the slices' devices summed as well, the three blocks' static currents
+came to 12.13 mW against 11.03 mW from AVDD over its last 4 clocks. The
+clock buffer's share is therefore an upper estimate and the slices' share a
+lower one. If the 1.1 mW excess falls on the blocks in proportion to their
+static currents, the clock buffer reads about 0.45 mW high.

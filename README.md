@@ -130,13 +130,17 @@ position 17m mod 64 of the record.
 Each bench run is one single-threaded ngspice job. The times below are the
 wall-clock seconds of each run in an earlier `make test` with one job on each
 of 8 cores, which equals its CPU time, and the signoff sim runs of the
-recovery bench. They were not measured again in this version's `.ci/run`,
-which took 28.5 minutes in all.
+recovery bench. The converter and power rows are CPU seconds of
+`signoff sim` runs of this version, measured with `/usr/bin/time` while other
+jobs shared the machine: the converter at tt, ss and ss_cold (its ff run was
+not timed), and the power bench at tt. Before it was shortened, the
+converter took 1191 s at tt under the same conditions, against 800 to 1050 s
+a run in the earlier `make test`, so those conditions were slower.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| converter | 4 | 800 to 1050 | 3760 |
-| power | 1 | 1100 | 1100 |
+| converter | 4 | 325 to 432 | about 1550 |
+| power | 1 | 1189 | 1189 |
 | offset | 120 | 7 to 12 | 960 |
 | ramp | 1 | 610 | 610 |
 | clock | 4 | 46 to 54 | 200 |
