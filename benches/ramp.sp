@@ -16,6 +16,10 @@ xconverter vin refp refps refn refns clk rst_n test dclk dout3 dout2 dout1 dout0
 .tran 5p {stop}
 .control
 save v(clk) v(rst_n) v(dclk) v(dout3) v(dout2) v(dout1) v(dout0) v(ramp_source)
+
+* Keep the truncation error tolerance at its default of 7, as the converter
+* bench does, because ngspice lowers it to 1 when the deck holds XSPICE devices
+set xtrtol=7
 run
 let vsrc = v(ramp_source)
 set wr_singlescale
