@@ -1,16 +1,17 @@
 # Rollcheck build and test
 SHELL := bash
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ladder bias preamp comparator srlatch clkbuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/rollcheck.toml
 
-.PHONY: all build netlists converter test unit signoff pending crossings clean
+.PHONY: all build netlists layout converter test unit signoff pending crossings clean
 
 all: converter
 
-build: netlists rtl synth
+build: netlists rtl synth layout
 
 include mk/encoder.mk
 
@@ -21,6 +22,24 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit line"; rm -f $@; exit 1; }
+
+# Draw the slice array in Magic and write its GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/array.gds
+
+build/layout/array.gds: layout/array.tcl layout/extblock.py layout/check_ties.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@grep '^array:' build/layout/magic.log
+	@test -s $@ || { echo "layout: Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+	$(PYTHON_EXE) layout/check_ties.py $@
+
+# Picture of the layout for the documents
+doc/array_layout.png: build/layout/array.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
 
 # Run the converter at tt and print its figures
 # signoff sim exits 1 when a row misses, so the run counts as failed only

@@ -160,3 +160,45 @@ current rises to about 300 uA, and its load drop grows while the supply is
 at its lowest. The input load rises to 1.4 to 1.5 pF as a result. This is
 not mended yet. The fast and hot case is an own row of the sign-off, and the
 passives case is an open item.
+
+Array schematic refused by LVS
+------------------------------
+
+The first LVS schematic of the array instantiated the slice subcircuit, which
+carries the estimated wire loads of its preamp and comparator outputs as
+cparasitic elements. LVS refuses such ideal elements, and the drawn array has
+no device to match them. The array netlist now writes each slice out from its
+preamp, comparator and SR latch, and the extraction brings the real wiring.
+
+Ladder resistors not recognized
+-------------------------------
+
+Magic writes its rppd resistors without the EXTBlock layer (111/0), so the
+extraction found no resistor in the ladder or the preamp loads. The layout
+target now adds EXTBlock to every resistor cell of the GDS. A first version
+grew only the GatPoly heads, which left the resistor body between them
+uncovered and the resistors still unrecognized. The block is now the body
+and both heads, grown by 0.18 um.
+
+Generator vias too close to the gate strap
+------------------------------------------
+
+With gate contacts on top and the gates strapped, Magic's MOS generator ran
+the source and drain vias the full finger length. On fingers under 2 um this
+put their Metal2 0.105 um from the gate strap, which gave 1035 M2.b errors
+(69 in each slice, in the tail row and the small latch devices). Such devices
+are now generated with source and drain vias over the lower 60% of the finger.
+
+Small pads below the least metal area
+-------------------------------------
+
+The 0.3 um pads of the substrate-tie via stacks (0.09 um2) and the bare
+Metal2 pads at the foot of the preamp load resistors (0.133 um2) missed the
+least area of 0.144 um2 (M2.d, M3.d). The stack pads are now 0.4 um square,
+and each load resistor's foot pad is widened to 0.36 by 0.5 um.
+
+Input and clock feeds too close
+-------------------------------
+
+The VIN and CLKA feeds at slice 8 are 0.4 um wide Metal3 lines, and were
+drawn 0.2 um apart, against 0.21 um (M3.b). They are now 0.3 um apart.
