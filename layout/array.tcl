@@ -46,11 +46,14 @@ array set size {
 # Array floorplan
 set slices 15
 set feed_slice 8
-set trunk_x {VIN 1.0 CLK 3.0 VBN 5.0 VSS 7.0 AVDD 9.0}
+# Keep the clock and input trunks apart with VSS between them, since the
+# input is driven through 50 ohm and picks up every clock edge it couples.
+set trunk_x {VIN 1.0 VSS 3.0 CLK 5.0 AVDD 7.0 VBN 9.0}
 set trunk_width 1.0
 set body_x 11.0
 set device_gap 0.6
-set track_pitch 0.6
+# Tracks stand 0.6 um apart, twice the least space, to halve their coupling
+set track_pitch 0.9
 set track_width 0.3
 
 # Magic passes its own arguments, so the output folder comes from LAYOUT_OUT
@@ -85,16 +88,6 @@ proc flush_vias {} {
         rect {*}$one
     }
     set ::pending_vias {}
-}
-
-# Stack vias from metal bottom to metal top, with pads of the least metal area
-proc stack {x y bottom top} {
-    for {set level $bottom} {$level <= $top} {incr level} {
-        rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    for {set level $bottom} {$level < $top} {incr level} {
-        via via$level $x $y
-    }
 }
 
 proc label_on {layer x y name} {
@@ -173,9 +166,10 @@ proc to_trunk {net channel} {
 
 # Place a MOS device on a row and wire it to its channels.
 # Terminals lists the net of each diffusion column from left to right.
-# The diffusion tops of a row line up, and the gates are contacted on top.
+# The diffusion bottoms of a row line up, which keeps the many source and
+# drain stubs short, and the gates are contacted on top.
 proc mos {name row terminals gate} {
-    global size cursor row_top row_below row_above device_gap
+    global size cursor row_bottom row_below row_above device_gap
     lassign $size($name) type width length fingers
     set finger [expr {double($width) / $fingers}]
     if {[llength $terminals] != $fingers + 1} {
@@ -188,14 +182,14 @@ proc mos {name row terminals gate} {
     if {$finger < 2.0} {
         lappend params viasrc -60 viadrn -60
     }
-    set top $row_top($row)
+    set bottom $row_bottom($row)
+    set top [expr {$bottom + $finger}]
     lassign [measure sg13_lv_$type $params] box_width height
     set x $cursor($row)
     set box [generate [string map {. _} $name] sg13_lv_$type $params $x [expr {$top + 0.37 - $height}]]
     set centre [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
     set cursor($row) [expr {[lindex $box 2] + $device_gap}]
     set pitch [expr {$length + 0.38}]
-    set bottom [expr {$top - $finger}]
 
     # source and drain columns down to their tracks
     for {set column 0} {$column <= $fingers} {incr column} {
@@ -237,11 +231,13 @@ box 0 0 0 0
 # Rows and channels, bottom to top
 # Each channel holds the gate tracks of the row below it (part g) under the
 # source and drain tracks of the row above it (part s), so stubs never cross.
+# Tracks are listed upwards: nets with many stubs sit next to their row, and
+# the comparator outputs never lie side by side.
 set channel_nets {
-    ch0 {{} {VSS TAIL VBP}}
-    ch1 {{VBN} {VSS TAIL OUTN OUTP TAILC DIP DIN CMPN CMPP XQ XQB XT XTD Q QB T TD}}
-    ch2 {{VSS TAP VIN CLK OUTP OUTN CMPP CMPN Q QB} {AVDD OUTN OUTP VBP CMPN CMPP Q QB T TD}}
-    ch3 {{CLK VBP CMPN CMPP Q QB AVDD} {}}
+    ch0 {{} {VBP TAIL VSS}}
+    ch1 {{VBN} {TD T CMPP Q QB CMPN XTD VSS OUTP DIN XT OUTN DIP XQB TAIL TAILC XQ}}
+    ch2 {{TAP Q VIN QB OUTP OUTN VSS CMPP CLK CMPN} {TD OUTN CMPN Q VBP T OUTP CMPP QB AVDD}}
+    ch3 {{VBP CMPN CLK CMPP Q QB AVDD} {}}
 }
 
 # Tracks that several nets share, one net in each region of the slice
@@ -261,7 +257,7 @@ foreach name [array names size] {
 }
 
 # Lay out channels and rows upwards from the feed band
-set y 1.6
+set y 2.6
 set tracks {}
 foreach item {ch0 row1 ch1 row2 ch2 row3 ch3} {
     if {[string match ch* $item]} {
@@ -285,8 +281,8 @@ foreach item {ch0 row1 ch1 row2 ch2 row3 ch3} {
         }
         set y [expr {$y - $track_pitch + 0.45}]
     } else {
-        set bottom [expr {$y + 0.2}]
-        set row_top($item) [expr {$bottom + [dict get $widest $item]}]
+        set row_bottom($item) [expr {$y + 0.2}]
+        set row_top($item) [expr {$row_bottom($item) + [dict get $widest $item]}]
         set y [expr {$row_top($item) + 0.37}]
     }
 }
@@ -385,34 +381,36 @@ mos cmp.M6 row3 {AVDD CMPP} CMPN
 mos cmp.M8 row3 {AVDD CMPP} CLK
 set comparator_right [expr {max($cursor(row2), $cursor(row3))}]
 jumper CMPN [expr {$comparator_right + 0.0}] {ch1s ch2g ch2s ch3g}
-jumper CMPP [expr {$comparator_right + 0.8}] {ch1s ch2g ch2s ch3g}
+jumper CMPP [expr {$comparator_right + 1.6}] {ch1s ch2g ch2s ch3g}
 
 # SR latch, NMOS stacks and PMOS pull-ups
 foreach row {row2 row3} {
-    set cursor($row) [expr {$comparator_right + 1.6}]
+    set cursor($row) [expr {$comparator_right + 2.4}]
 }
-mos lat.MN1 row2 {Q XQ} QB
+# The devices driven by the comparator come first, next to it, so that its
+# outputs carry as little wire as the latch allows.
 mos lat.MN2 row2 {XQ VSS} CMPN
-mos lat.MN3 row2 {QB XQB} Q
 mos lat.MN4 row2 {XQB VSS} CMPP
-mos lat.MN5 row2 {T XT} QB
 mos lat.MN6 row2 {XT VSS} CMPN
-mos lat.MN7 row2 {TD XTD} Q
 mos lat.MN8 row2 {XTD VSS} CMPP
+mos lat.MN1 row2 {Q XQ} QB
+mos lat.MN3 row2 {QB XQB} Q
+mos lat.MN5 row2 {T XT} QB
+mos lat.MN7 row2 {TD XTD} Q
 mos lat.MP1 row3 {AVDD Q} CMPN
-mos lat.MP2 row3 {AVDD Q} QB
 mos lat.MP3 row3 {AVDD QB} CMPP
-mos lat.MP4 row3 {AVDD QB} Q
 mos lat.MP5 row3 {AVDD T} CMPN
-mos lat.MP6 row3 {AVDD T} QB
 mos lat.MP7 row3 {AVDD TD} CMPP
+mos lat.MP2 row3 {AVDD Q} QB
+mos lat.MP4 row3 {AVDD QB} Q
+mos lat.MP6 row3 {AVDD T} QB
 mos lat.MP8 row3 {AVDD TD} Q
 set latch_right [expr {max($cursor(row2), $cursor(row3))}]
 jumper Q [expr {$latch_right + 0.0}] {ch1s ch2g ch2s ch3g}
-jumper QB [expr {$latch_right + 0.8}] {ch1s ch2g ch2s ch3g}
-jumper T [expr {$latch_right + 1.6}] {ch1s ch2s}
-jumper TD [expr {$latch_right + 2.4}] {ch1s ch2s}
-set slice_width [expr {max($latch_right + 3.6, $cursor(row1) + 0.5)}]
+jumper QB [expr {$latch_right + 1.2}] {ch1s ch2g ch2s ch3g}
+jumper T [expr {$latch_right + 2.4}] {ch1s ch2s}
+jumper TD [expr {$latch_right + 3.6}] {ch1s ch2s}
+set slice_width [expr {max($latch_right + 4.8, $cursor(row1) + 0.5)}]
 
 # Trunks through the slice, joined by abutment
 foreach {net x} $trunk_x {
@@ -433,19 +431,26 @@ to_trunk AVDD ch3g
 dict lappend track_x "ch2g TAP" 0.25
 dict lappend track_x "ch2s T" [expr {$slice_width - 0.25}]
 
-# Substrate ties along the bottom, tied to the VSS trunk
+# Substrate ties along the bottom, tied up to the VSS track of channel 0
+# between the trunks, where no device column comes down
 set tie_y1 0.9
 set tie_y2 1.3
+set tie_y [expr {($tie_y1 + $tie_y2) / 2.0}]
 rect psubdiff 0.4 $tie_y1 [expr {$slice_width - 0.4}] $tie_y2
 rect psubdiffcont 0.6 [expr {$tie_y1 + 0.12}] [expr {$slice_width - 0.6}] [expr {$tie_y2 - 0.12}]
 rect metal1 0.5 [expr {$tie_y1 + 0.05}] [expr {$slice_width - 0.5}] [expr {$tie_y2 - 0.05}]
-set x [dict get $trunk_x VSS]
-stack $x 1.1 1 4
+set vss_y [track_y ch0s VSS]
+foreach x {2.0 4.0 6.0 8.0} {
+    rect metal2 [expr {$x - 0.15}] [expr {$tie_y - 0.15}] [expr {$x + 0.15}] [expr {$vss_y + 0.15}]
+    rect metal1 [expr {$x - 0.15}] [expr {$tie_y - 0.15}] [expr {$x + 0.15}] [expr {$tie_y + 0.15}]
+    via via1 $x $tie_y
+    on_track ch0s VSS $x
+}
 
 # N-well over the PMOS row with its ties at the top, tied to AVDD
 set well_x1 [expr {$load_right + 0.8}]
 set well_x2 [expr {$latch_right - 0.4}]
-set well_y1 [expr {$row_top(row3) - [dict get $widest row3] - 0.6}]
+set well_y1 [expr {$row_bottom(row3) - 0.6}]
 set well_y2 [expr {$slice_height - 0.5}]
 rect nwell $well_x1 $well_y1 $well_x2 $well_y2
 set tap_y [expr {$slice_height - 1.1}]
@@ -521,7 +526,9 @@ for {set junction 0} {$junction <= 16} {incr junction} {
 # Tap lines to the slices and the tap capacitor stacks
 lassign $size(lad.C) type cap_w cap_l cap_count
 set cap_pitch [expr {$cap_w + 2.0}]
-set cap_x0 [expr {$ladder_x2 + 2.0}]
+# Start the capacitors right of the input trunk, so that their VSS plane
+# adds nothing to the input's load
+set cap_x0 [expr {[dict get $trunk_x VIN] + 1.5}]
 for {set index 1} {$index <= $slices} {incr index} {
     set y0 [expr {($index - 1) * $pitch}]
     set y [expr {$y0 + $slice_port(TAP)}]
@@ -580,7 +587,7 @@ foreach {net y direction} [list REFNS $refns_y -1 REFPS $refps_y 1] {
 
 # Input and clock fed at slice 8, on Metal3 under the trunks
 set feed_y0 [expr {($feed_slice - 1) * $pitch}]
-foreach {net y} [list VIN 0.3 CLKA 1.0] {
+foreach {net y} [list VIN 0.3 CLKA 1.9] {
     set trunk [expr {$net eq "CLKA" ? "CLK" : $net}]
     set x [dict get $trunk_x $trunk]
     set yy [expr {$feed_y0 + $y}]
