@@ -202,3 +202,25 @@ Input and clock feeds too close
 
 The VIN and CLKA feeds at slice 8 are 0.4 um wide Metal3 lines, and were
 drawn 0.2 um apart, against 0.21 um (M3.b). They are now 0.3 um apart.
+
+Clock kicks on the input line
+-----------------------------
+
+The first extracted array ran the clock trunk 1 um beside the input trunk
+over the whole column, and the two feeds at slice 8 0.3 um apart. Through
+the 50 ohm source every clock edge moved VIN by about 35 mV, more than the
+5 mV overdrive, so the decision bench saw the same decision on every edge.
+The VSS trunk now runs between the input and clock trunks, the feeds are
+1.2 um apart, the VIN track of each slice has the VSS track between it and
+the clock track, and the capacitor plane stops short of the input trunk.
+The kick is now about 15 mV, and it decays within 100 ps of the edge.
+
+Tail stubs missed the centred vias
+----------------------------------
+
+When the via coverage of a device is reduced, the generator centres the
+vias on the finger. The source and drain stubs reached only 0.3 um into the
+finger, which missed the vias of 2 um fingers, and LVS found 825 tail
+fingers with open sources and drains. The stubs now reach the middle of the
+finger. Fingers of 2 um at 1 um length also gave M2.b errors with
+full-length vias, so the reduced coverage now applies up to 2 um.

@@ -4,18 +4,22 @@
 array set size {
     pre.M1   {nmos 32   0.3  8}
     pre.M2   {nmos 32   0.3  8}
-    pre.MT   {nmos 40   1.0  40}
+    pre.MT   {nmos 108  1.0  54}
     pre.MB1  {pmos 2    0.5  4}
     pre.MB2  {pmos 2    0.5  4}
     pre.MBD  {pmos 0.5  0.5  1}
-    pre.MBN  {nmos 2    1.0  2}
+    pre.MBN  {nmos 6    1.0  3}
     pre.R1   {rppd 0.5  6.7}
     pre.R2   {rppd 0.5  6.7}
-    cmp.M1   {nmos 12   0.13 6}
-    cmp.M2   {nmos 12   0.13 6}
-    cmp.MT   {nmos 24   0.13 6}
-    cmp.M3   {nmos 4    0.13 1}
-    cmp.M4   {nmos 4    0.13 1}
+    pre.R3   {rppd 0.5  6.7}
+    pre.R4   {rppd 0.5  6.7}
+    pre.R5   {rppd 0.5  6.7}
+    pre.R6   {rppd 0.5  6.7}
+    cmp.M1   {nmos 11   0.13 5}
+    cmp.M2   {nmos 11   0.13 5}
+    cmp.MT   {nmos 16   0.13 4}
+    cmp.M3   {nmos 4    0.2  1}
+    cmp.M4   {nmos 4    0.2  1}
     cmp.M5   {pmos 2    0.13 1}
     cmp.M6   {pmos 2    0.13 1}
     cmp.M7   {pmos 2    0.13 1}
@@ -38,6 +42,16 @@ array set size {
     lat.MN8  {nmos 4    0.13 1}
     lad.R    {rppd 24   1.3}
     lad.C    {cmim 25   25   4}
+}
+
+# Preamp load resistors with the nets of their lower and upper ends
+set loads {
+    pre.R1 {OUTN AVDD}
+    pre.R3 {RN AVDD}
+    pre.R5 {RN OUTN}
+    pre.R2 {OUTP AVDD}
+    pre.R4 {RP AVDD}
+    pre.R6 {RP OUTP}
 }
 
 # Magic's generator stops at 30 um, so each tap's 50 by 50 um cmim is drawn
@@ -177,9 +191,9 @@ proc mos {name row terminals gate} {
     }
     set params [list w $finger l $length nf $fingers topc 1 botc 0 conn_gates 1]
 
-    # On fingers under 2 um the generator's full-length vias come within
-    # 0.105 um of the gate strap on Metal2, so keep them to the lower 60%.
-    if {$finger < 2.0} {
+    # On fingers up to 2 um the generator's full-length vias come within
+    # 0.105 um of the gate strap on Metal2, so keep them to the middle 60%.
+    if {$finger < 2.5} {
         lappend params viasrc -60 viadrn -60
     }
     set bottom $row_bottom($row)
@@ -196,7 +210,7 @@ proc mos {name row terminals gate} {
         set net [lindex $terminals $column]
         set cx [expr {$centre + ($column - $fingers / 2.0) * $pitch}]
         set y [track_y $row_below($row) $net]
-        rect metal2 [expr {$cx - 0.1}] [expr {$y - 0.15}] [expr {$cx + 0.1}] [expr {$bottom + 0.3}]
+        rect metal2 [expr {$cx - 0.1}] [expr {$y - 0.15}] [expr {$cx + 0.1}] [expr {$bottom + $finger / 2.0}]
         on_track $row_below($row) $net $cx
     }
 
@@ -215,6 +229,48 @@ proc alternate {fingers source drain} {
         lappend nets [expr {$column % 2 ? $drain : $source}]
     }
     return $nets
+}
+
+# Draw two matched devices in common centroid between dummies. An even
+# finger count gives halves in the order A B B A; an odd one gives single
+# fingers in A B B A repeats, whose centroids lie a fifth of a pitch apart.
+proc pair {first second source one other} {
+    global size
+    lassign $one drain_a gate_a
+    lassign $other drain_b gate_b
+    set fingers [lindex $size($first) 3]
+    if {$fingers % 2 == 0} {
+        set unit [expr {$fingers / 2}]
+        set order {A B B A}
+    } else {
+        set unit 1
+        set order [lrange [lrepeat $fingers A B B A] 0 [expr {2 * $fingers - 1}]]
+    }
+    part $first.DL $first 1
+    part $first.DR $first 1
+    mos $first.DL row2 {VSS VSS} VSS
+    set index 0
+    foreach side $order {
+        incr index
+        if {$side eq "A"} {
+            part $first.$index $first $unit
+            mos $first.$index row2 [alternate $unit $source $drain_a] $gate_a
+        } else {
+            part $second.$index $second $unit
+            mos $second.$index row2 [alternate $unit $source $drain_b] $gate_b
+        }
+    }
+    mos $first.DR row2 {VSS VSS} VSS
+}
+
+# Channels of channel 3 where a load resistor's top meets a net
+proc load_tops {net} {
+    foreach {name nets} $::loads {
+        if {[lindex $nets 1] eq $net} {
+            return ch3g
+        }
+    }
+    return {}
 }
 
 # Copy one size entry under a new name with fewer fingers
@@ -236,16 +292,16 @@ box 0 0 0 0
 set channel_nets {
     ch0 {{} {VBP TAIL VSS}}
     ch1 {{VBN} {TD T CMPP Q QB CMPN XTD VSS OUTP DIN XT OUTN DIP XQB TAIL TAILC XQ}}
-    ch2 {{TAP Q VIN QB OUTP OUTN VSS CMPP CLK CMPN} {TD OUTN CMPN Q VBP T OUTP CMPP QB AVDD}}
-    ch3 {{VBP CMPN CLK CMPP Q QB AVDD} {}}
+    ch2 {{TAP Q VIN QB OUTP OUTN VSS CMPP CLK CMPN} {RN TD RP OUTN CMPN Q VBP T OUTP CMPP QB AVDD}}
+    ch3 {{VBP CMPN CLK CMPP OUTN Q OUTP QB AVDD} {}}
 }
 
 # Tracks that several nets share, one net in each region of the slice
 set shared {
     ch1s {TAIL TAILC XQ} ch1s {OUTN DIP XQB} ch1s {OUTP DIN XT} ch1s {CMPN XTD} ch1s {CMPP Q}
-    ch2s {OUTN CMPN Q} ch2s {OUTP CMPP QB} ch2s {VBP T}
+    ch2s {RN TD} ch2s {OUTN CMPN Q} ch2s {OUTP CMPP QB} ch2s {VBP T}
     ch2g {TAP Q} ch2g {VIN QB}
-    ch3g {VBP CMPN}
+    ch3g {VBP CMPN} ch3g {OUTN Q} ch3g {OUTP QB}
 }
 
 set widest {row1 0 row2 0 row3 0}
@@ -295,15 +351,19 @@ foreach row {row1 row2 row3} {
 puts "array: slice rows at [array get row_top], height $slice_height"
 
 # Row 1: preamp tail in two halves, and the clamp bias
-part pre.MTa pre.MT 20
-part pre.MTb pre.MT 20
-mos pre.MTa row1 [alternate 20 VSS TAIL] VBN
-mos pre.MTb row1 [alternate 20 VSS TAIL] VBN
-mos pre.MBN row1 [alternate 2 VSS VBP] VBN
+set fingers [lindex $size(pre.MT) 3]
+set half [expr {$fingers / 2}]
+part pre.MTa pre.MT $half
+part pre.MTb pre.MT [expr {$fingers - $half}]
+mos pre.MTa row1 [alternate $half VSS TAIL] VBN
+mos pre.MTb row1 [alternate [expr {$fingers - $half}] VSS TAIL] VBN
+mos pre.MBN row1 [alternate [lindex $size(pre.MBN) 3] VSS VBP] VBN
 
-# Preamp loads at the left of rows 2 and 3
+# Preamp loads at the left of rows 2 and 3, each from a source and drain
+# track of channel 2 up to a gate track of channel 3
 set load_x $body_x
-foreach name {pre.R1 pre.R2} net {OUTN OUTP} {
+foreach {name nets} $loads {
+    lassign $nets net top_net
     lassign $size($name) type width length
     set params [list w $width l $length bar 0 guard 0]
     lassign [measure rppd $params] box_width box_height
@@ -317,9 +377,12 @@ foreach name {pre.R1 pre.R2} net {OUTN OUTP} {
     rect metal2 [expr {$cx - 0.18}] [expr {$y - 0.25}] [expr {$cx + 0.18}] [expr {$y + 0.25}]
     on_track ch2s $net $cx
     set top [expr {$cy + $pad}]
-    set y [track_y ch3g AVDD]
+    set y [track_y ch3g $top_net]
+    if {$y < $top + 0.5} {
+        error "$name: its top reaches past the $top_net track"
+    }
     rect metal2 [expr {$cx - 0.18}] [expr {$top - 0.1}] [expr {$cx + 0.18}] [expr {$y + 0.15}]
-    on_track ch3g AVDD $cx
+    on_track ch3g $top_net $cx
     set load_x [expr {$cx + $half_w + 1.0}]
     set load_right [expr {$cx + $half_w}]
 }
@@ -328,18 +391,7 @@ foreach row {row2 row3} {
 }
 
 # Row 2: preamp pair in common centroid with dummies
-part pre.M1a pre.M1 4
-part pre.M1b pre.M1 4
-part pre.M2a pre.M2 4
-part pre.M2b pre.M2 4
-part pre.DL pre.M1 1
-part pre.DR pre.M1 1
-mos pre.DL row2 {VSS VSS} VSS
-mos pre.M1a row2 [alternate 4 TAIL OUTN] VIN
-mos pre.M2a row2 [alternate 4 TAIL OUTP] TAP
-mos pre.M2b row2 [alternate 4 TAIL OUTP] TAP
-mos pre.M1b row2 [alternate 4 TAIL OUTN] VIN
-mos pre.DR row2 {VSS VSS} VSS
+pair pre.M1 pre.M2 TAIL {OUTN VIN} {OUTP TAP}
 set preamp_right $cursor(row2)
 
 # Row 3: preamp clamp sources and their bias diode
@@ -350,27 +402,16 @@ set preamp_right [expr {max($preamp_right, $cursor(row3))}]
 
 # Preamp jumpers between channels
 jumper TAIL [expr {$preamp_right - 2.0}] {ch0s ch1s}
-jumper OUTN [expr {$preamp_right - 1.2}] {ch1s ch2g ch2s}
-jumper OUTP [expr {$preamp_right - 0.4}] {ch1s ch2g ch2s}
+jumper OUTN [expr {$preamp_right - 1.2}] [list ch1s ch2g ch2s {*}[load_tops OUTN]]
+jumper OUTP [expr {$preamp_right - 0.4}] [list ch1s ch2g ch2s {*}[load_tops OUTP]]
 jumper VBP [expr {$preamp_right + 0.4}] {ch0s ch2s ch3g}
 
 # Row 2: comparator pair in common centroid, tail and cross pair
 foreach row {row2 row3} {
     set cursor($row) [expr {$preamp_right + 1.4}]
 }
-part cmp.M1a cmp.M1 3
-part cmp.M1b cmp.M1 3
-part cmp.M2a cmp.M2 3
-part cmp.M2b cmp.M2 3
-part cmp.DL cmp.M1 1
-part cmp.DR cmp.M1 1
-mos cmp.DL row2 {VSS VSS} VSS
-mos cmp.M1a row2 [alternate 3 TAILC DIP] OUTP
-mos cmp.M2a row2 [alternate 3 TAILC DIN] OUTN
-mos cmp.M2b row2 [alternate 3 TAILC DIN] OUTN
-mos cmp.M1b row2 [alternate 3 TAILC DIP] OUTP
-mos cmp.DR row2 {VSS VSS} VSS
-mos cmp.MT row2 [alternate 6 VSS TAILC] CLK
+pair cmp.M1 cmp.M2 TAILC {DIP OUTP} {DIN OUTN}
+mos cmp.MT row2 [alternate [lindex $size(cmp.MT) 3] VSS TAILC] CLK
 mos cmp.M3 row2 {DIP CMPN} CMPP
 mos cmp.M4 row2 {DIN CMPP} CMPN
 
