@@ -224,3 +224,43 @@ finger, which missed the vias of 2 um fingers, and LVS found 825 tail
 fingers with open sources and drains. The stubs now reach the middle of the
 finger. Fingers of 2 um at 1 um length also gave M2.b errors with
 full-length vias, so the reduced coverage now applies up to 2 um.
+
+Decision time on the extracted array
+------------------------------------
+
+The decision bench of the array configuration steps the one VIN around taps
+1, 8 and 15 with a 5 mV square, and drives the clock spine at slice 8
+through 50 ohm. On the schematic array, which has no wire loads at all, the
+worst decision at ss took 325.6 ps. On the extracted array no attempt has
+met the 350 ps row yet. Each attempt was run with
+``signoff sim signoff/array.toml decision --corner ss``.
+
+=================================================  ==========================
+Attempt                                            Worst decision at ss
+=================================================  ==========================
+first layout, clock trunk beside the input trunk   none within 1 ns
+input trunk shielded, wiring trimmed               none within 1 ns
+comparator-node wiring scaled to 0.5 in the deck   454 ps
+comparator-node wiring scaled to 0.2 in the deck   355 ps
+=================================================  ==========================
+
+The comparator outputs carry 19 to 21 fF of wire and the preamp outputs 21
+to 22 fF, against the 1 fF and 3 fF that the slice estimates. The losing
+comparator output must be recharged from 0 V through the 2 um reset PMOS in
+the 420 ps low phase, and with the wire load it reaches only 0.90 to 0.97 V
+of 1.08 V. The next decision then starts unbalanced by more than the preamp
+output at 5 mV, and regenerates slowly from about 0.5 V. Because even a
+fifth of the drawn wiring misses the row, the fix is in the comparator: a
+stronger reset and a latch input load that the outputs can recharge within
+the low phase. The scaled runs are diagnostic decks only and no row uses
+them.
+
+Clock buffer duty cycle at ss
+-----------------------------
+
+With the clock buffer between the bench clock and the array, CLKA stayed
+high for 624 ps and low for 376 ps at ss, 125 C (schematic array, no wire
+loads). The comparators could not reset in the short low phase, so every
+slice decided the same way at every edge. The decision bench therefore
+drives the spine directly through 50 ohm with a 50% duty cycle, and the
+buffer's duty cycle is an open item of the clock buffer.
