@@ -4,11 +4,11 @@
 array set size {
     pre.M1   {nmos 32   0.3  8}
     pre.M2   {nmos 32   0.3  8}
-    pre.MT   {nmos 108  1.0  54}
+    pre.MT   {nmos 54   0.5  54}
     pre.MB1  {pmos 2    0.5  4}
     pre.MB2  {pmos 2    0.5  4}
     pre.MBD  {pmos 0.5  0.5  1}
-    pre.MBN  {nmos 6    1.0  3}
+    pre.MBN  {nmos 3    0.5  3}
     pre.R1   {rppd 0.5  6.7}
     pre.R2   {rppd 0.5  6.7}
     pre.R3   {rppd 0.5  6.7}
