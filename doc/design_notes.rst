@@ -213,7 +213,8 @@ the 50 ohm source every clock edge moved VIN by about 35 mV, more than the
 The VSS trunk now runs between the input and clock trunks, the feeds are
 1.2 um apart, the VIN track of each slice has the VSS track between it and
 the clock track, and the capacitor plane stops short of the input trunk.
-The kick is now about 15 mV, and it decays within 100 ps of the edge.
+The kick is now about 19 mV at its peak, and it decays within 100 ps of
+the edge.
 
 Tail stubs missed the centred vias
 ----------------------------------
@@ -242,10 +243,17 @@ first layout, clock trunk beside the input trunk   none within 1 ns
 input trunk shielded, wiring trimmed               none within 1 ns
 comparator-node wiring scaled to 0.5 in the deck   454 ps
 comparator-node wiring scaled to 0.2 in the deck   355 ps
+resized front end (split loads, 0.5 um tail)       none within 1 ns
 =================================================  ==========================
 
-The comparator outputs carry 19 to 21 fF of wire and the preamp outputs 21
-to 22 fF, against the 1 fF and 3 fF that the slice estimates. The losing
+With the resized front end, 6 of the 12 timed edges at ss decide in 380 to
+466 ps and the others not within 1 ns. At ss_cold only one edge decides
+(440 ps). The schematic array with the resized front end takes 363.6 ps at
+ss and 302.7 ps at ss_cold, so the row misses at ss even without wiring.
+
+In the extracted array the comparator outputs carry 20 to 22 fF of wire
+and the preamp outputs 30 fF, against the 1 fF and 3 fF that the slice
+estimates. The losing
 comparator output must be recharged from 0 V through the 2 um reset PMOS in
 the 420 ps low phase, and with the wire load it reaches only 0.90 to 0.97 V
 of 1.08 V. The next decision then starts unbalanced by more than the preamp
