@@ -34,8 +34,8 @@ build/layout/array.gds: layout/array.tcl layout/extblock.py layout/check_ties.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@grep '^array:' build/layout/magic.log
 	@test -s $@ || { echo "layout: Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
-	$(PYTHON_EXE) layout/check_ties.py $@
+	$(PYTHON_EXE) layout/extblock.py $@ || { rm -f $@; exit 1; }
+	$(PYTHON_EXE) layout/check_ties.py $@ || { rm -f $@; exit 1; }
 
 # Picture of the layout for the documents
 doc/array_layout.png: build/layout/array.gds layout/render.py
