@@ -4,7 +4,7 @@
 array set size {
     pre.M1   {nmos 32   0.3  8}
     pre.M2   {nmos 32   0.3  8}
-    pre.MT   {nmos 54   0.5  54}
+    pre.MT   {nmos 46   0.5  46}
     pre.MB1  {pmos 2    0.5  4}
     pre.MB2  {pmos 2    0.5  4}
     pre.MBD  {pmos 0.5  0.5  1}
@@ -15,8 +15,8 @@ array set size {
     pre.R4   {rppd 0.5  6.7}
     pre.R5   {rppd 0.5  6.7}
     pre.R6   {rppd 0.5  6.7}
-    cmp.M1   {nmos 11   0.13 5}
-    cmp.M2   {nmos 11   0.13 5}
+    cmp.M1   {nmos 10   0.13 5}
+    cmp.M2   {nmos 10   0.13 5}
     cmp.MT   {nmos 16   0.13 4}
     cmp.M3   {nmos 4    0.2  1}
     cmp.M4   {nmos 4    0.2  1}
