@@ -244,12 +244,15 @@ input trunk shielded, wiring trimmed               none within 1 ns
 comparator-node wiring scaled to 0.5 in the deck   454 ps
 comparator-node wiring scaled to 0.2 in the deck   355 ps
 resized front end (split loads, 0.5 um tail)       none within 1 ns
+same with a 46-finger tail and 10 um pair          none within 1 ns
 =================================================  ==========================
 
-With the resized front end, 6 of the 12 timed edges at ss decide in 380 to
-466 ps and the others not within 1 ns. At ss_cold only one edge decides
-(440 ps). The schematic array with the resized front end takes 363.6 ps at
-ss and 302.7 ps at ss_cold, so the row misses at ss even without wiring.
+With the split loads and the 54-finger tail, 6 of the 12 timed edges at ss
+decided in 380 to 466 ps and the others not within 1 ns, and at ss_cold one
+edge decided (440 ps). With the 46-finger tail and the 10 um comparator
+pair, one edge decides at ss (348 ps) and one at ss_cold (323 ps). The
+schematic array of that last front end takes 342.0 ps at ss and 320.3 ps at
+ss_cold, so the wiring, not the circuit alone, costs the row.
 
 In the extracted array the comparator outputs carry 20 to 22 fF of wire
 and the preamp outputs 30 fF, against the 1 fF and 3 fF that the slice
