@@ -147,8 +147,9 @@ ss_cold. The recovery bench shows the cause on the slice at tap 15. Its
 preamp output sits near -435 mV while VIN is 250 mV below the tap, and
 crosses zero 178 ps after VIN crosses the tap, against 91 ps from a 10 mV
 step. At the tone's peak VIN stays above tap 15 for only about 230 ps, so the
-comparator often decides before the output has turned. The preamp is not
-redesigned yet, and the ``recovery`` and ``tone_gain`` rows stay open.
+comparator often decides before the output has turned. A faster preamp that
+meets the recovery row was tried and not kept (see below), and the
+``recovery`` and ``tone_gain`` rows stay open.
 
 Pair in triode when fast and hot at low supply
 ----------------------------------------------
@@ -222,3 +223,164 @@ came to 12.13 mW against 11.03 mW from AVDD over its last 4 clocks. The
 clock buffer's share is therefore an upper estimate and the slices' share a
 lower one. If the 1.1 mW excess falls on the blocks in proportion to their
 static currents, the clock buffer reads about 0.45 mW high.
+
+Array schematic refused by LVS
+------------------------------
+
+The first LVS schematic of the array instantiated the slice subcircuit, which
+carries the estimated wire loads of its preamp and comparator outputs as
+cparasitic elements. LVS refuses such ideal elements, and the drawn array has
+no device to match them. The array netlist now writes each slice out from its
+preamp, comparator and SR latch, and the extraction brings the real wiring.
+
+Ladder resistors not recognized
+-------------------------------
+
+Magic writes its rppd resistors without the EXTBlock layer (111/0), so the
+extraction found no resistor in the ladder or the preamp loads. The layout
+target now adds EXTBlock to every resistor cell of the GDS. A first version
+grew only the GatPoly heads, which left the resistor body between them
+uncovered and the resistors still unrecognized. The block is now the body
+and both heads, grown by 0.18 um.
+
+Generator vias too close to the gate strap
+------------------------------------------
+
+With gate contacts on top and the gates strapped, Magic's MOS generator ran
+the source and drain vias the full finger length. On fingers under 2 um this
+put their Metal2 0.105 um from the gate strap, which gave 1035 M2.b errors
+(69 in each slice, in the tail row and the small latch devices). Such devices
+are now generated with source and drain vias over the lower 60% of the finger.
+
+Small pads below the least metal area
+-------------------------------------
+
+The 0.3 um pads of the substrate-tie via stacks (0.09 um2) and the bare
+Metal2 pads at the foot of the preamp load resistors (0.133 um2) missed the
+least area of 0.144 um2 (M2.d, M3.d). The stack pads are now 0.4 um square,
+and each load resistor's foot pad is widened to 0.36 by 0.5 um.
+
+Input and clock feeds too close
+-------------------------------
+
+The VIN and CLKA feeds at slice 8 are 0.4 um wide Metal3 lines, and were
+drawn 0.2 um apart, against 0.21 um (M3.b). They are now 0.3 um apart.
+
+Clock kicks on the input line
+-----------------------------
+
+The first extracted array ran the clock trunk 1 um beside the input trunk
+over the whole column, and the two feeds at slice 8 0.3 um apart. Through
+the 50 ohm source every clock edge moved VIN by about 35 mV, more than the
+5 mV overdrive, so the decision bench saw the same decision on every edge.
+The VSS trunk now runs between the input and clock trunks, the feeds are
+1.2 um apart, the VIN track of each slice has the VSS track between it and
+the clock track, and the capacitor plane stops short of the input trunk.
+The kick is now about 19 mV at its peak, and it decays within 100 ps of
+the edge.
+
+Tail stubs missed the centred vias
+----------------------------------
+
+When the via coverage of a device is reduced, the generator centres the
+vias on the finger. The source and drain stubs reached only 0.3 um into the
+finger, which missed the vias of 2 um fingers, and LVS found 825 tail
+fingers with open sources and drains. The stubs now reach the middle of the
+finger. Fingers of 2 um at 1 um length also gave M2.b errors with
+full-length vias, so the reduced coverage now applies up to 2 um.
+
+Decision time on the extracted array
+------------------------------------
+
+The decision bench of the array configuration steps the one VIN around taps
+1, 8 and 15 with a 5 mV square, and drives the clock spine at slice 8
+through 50 ohm. On the schematic array, which has no wire loads at all, the
+worst decision at ss took 325.6 ps. On the extracted array no attempt has
+met the 350 ps row yet. Each attempt was run with
+``signoff sim signoff/array.toml decision --corner ss``.
+
+=================================================  ==========================
+Attempt                                            Worst decision at ss
+=================================================  ==========================
+first layout, clock trunk beside the input trunk   none within 1 ns
+input trunk shielded, wiring trimmed               none within 1 ns
+comparator-node wiring scaled to 0.5 in the deck   454 ps
+comparator-node wiring scaled to 0.2 in the deck   355 ps
+resized front end (split loads, 0.5 um tail)       none within 1 ns
+same with a 46-finger tail and 10 um pair          none within 1 ns
+=================================================  ==========================
+
+With the split loads and the 54-finger tail, 6 of the 12 timed edges at ss
+decided in 380 to 466 ps and the others not within 1 ns, and at ss_cold one
+edge decided (440 ps). With the 46-finger tail and the 10 um comparator
+pair, one edge decides at ss (348 ps) and one at ss_cold (323 ps). The
+schematic array of that last front end takes 342.0 ps at ss and 320.3 ps at
+ss_cold, so the wiring, not the circuit alone, costs the row.
+
+In the extracted array the comparator outputs carry 20 to 22 fF of wire
+and the preamp outputs 30 fF, against the 1 fF and 3 fF that the slice
+estimates. The losing
+comparator output must be recharged from 0 V through the 2 um reset PMOS in
+the 420 ps low phase, and with the wire load it reaches only 0.90 to 0.97 V
+of 1.08 V. The next decision then starts unbalanced by more than the preamp
+output at 5 mV, and regenerates slowly from about 0.5 V. Because even a
+fifth of the drawn wiring misses the row, the fix is in the comparator: a
+stronger reset and a latch input load that the outputs can recharge within
+the low phase. The scaled runs are diagnostic decks only and no row uses
+them.
+
+Clock buffer duty cycle at ss
+-----------------------------
+
+With the clock buffer between the bench clock and the array, CLKA stayed
+high for 624 ps and low for 376 ps at ss, 125 C (schematic array, no wire
+loads). The comparators could not reset in the short low phase, so every
+slice decided the same way at every edge. The decision bench therefore
+drives the spine directly through 50 ohm with a 50% duty cycle, and the
+buffer's duty cycle is an open item of the clock buffer.
+
+Faster preamp recovery tried and not kept
+-----------------------------------------
+
+A resized front end was simulated to meet the ``recovery`` row and was not
+kept, because it lost rows that the present front end meets. Its preamp load
+was two thirds of the bias resistor unit (one unit beside two in series), its
+tail 46 to 54 units of 2u/1u or 1u/0.5u, its comparator input pair 10 or
+11 um wide with a 16 um clocked tail and 0.2 um latch NMOS, and its clock
+buffer's CLKA stages about three quarters of their present width. The
+recovery bench gave 102, 105, 112 and 84 ps at tt, ss, ss_cold and ff (at
+most 115), so the preamp behaved as its static curve followed by its loaded
+pole, and the pole had been the cause of the slow recovery. The table gives
+the converter bench on the schematic
+(``signoff sim signoff/rollcheck.toml converter --corner C --samples 0``).
+
+============================================ ============= ============= ============= =============
+Front end                                    tt            ss            ss_cold       ff
+============================================ ============= ============= ============= =============
+present, tone gain (ENOB)                    0.959 (3.67)  0.853 (3.61)  0.790 (3.24)  0.945 (3.76)
+54 units of 2u/1u, 11 um pair                0.990 (3.77)  0.849 (3.70)  0.847 (3.47)  0.975 (3.86)
+54 units of 1u/0.5u                          0.990 (3.77)  0.844 (3.53)  0.839 (3.34)  not run
+46 units of 1u/0.5u, 10 um pair              not run       not run       0.813 (3.05)  0.975 (3.88)
+============================================ ============= ============= ============= =============
+
+The first of these drew 14.32 mW at tt, over the 14 mW row. The last drew
+13.47 mW, but its capture margin fell to -59 ps at ss and -145 ps at ss_cold,
+its preamp gain to 2.83 at ss_cold, and its ENOB at ss_cold below the present
+one. With the recovery row met, the tone was still compressed at 1.08 V, so
+the recovery is not the whole cause. A 48-clock copy of the converter deck
+at ss with the nodes of slices 1 and 15 saved showed the rest. At each rising
+edge of CLKA the fifteen comparators pull their preamp outputs down by about
+95 mV in common mode, and the preamp pairs couple this onto VIN, which only
+the 50 ohm source damps. VIN drops by 7 to 23 mV within 30 ps of the edge
+while the taps, held by their cmim, barely move. The slow comparator is still
+integrating when this reaches its input, and 9 of the 17 decisions within
+20 mV of taps 1 and 15 came out wrong.
+
+Three further attempts in that deck did not remove it: 1 um reset PMOS on
+DIP and DIN (11 of 17 right, the same VIN drop), a PMOS shorting DIP to DIN
+while CLK is low (8 of 17), an 8 um comparator pair (mean drop 11 mV instead
+of 15 mV, 8 of 17) and a 24u/0.4u preamp pair (7 of 17). The fix must keep
+the comparator's common-mode kick away from VIN, for example with a preamp
+whose outputs have a low common-mode impedance, or with a faster latch at
+1.08 V. The rows ``recovery``, ``tone_gain``, ``enob`` and
+``function_corners`` stay open on the present front end.

@@ -106,7 +106,10 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
        swing about 200 ps after VIN crosses the tap at ss_cold.
      - serious
      - Redesign the preamp so that its output recovers within a fraction of
-       the dwell time at the tone's peak. Not done yet.
+       the dwell time at the tone's peak. A faster preamp met the recovery
+       row but left the tone compressed at 1.08 V, where the comparators'
+       common-mode kick reaches VIN through the preamp pairs, and lost the
+       capture margin, so it was not kept. Not mended yet.
      - row ``tone_gain`` (converter), open; row ``recovery`` (recovery bench), open
    * - 12
      - The leaf schematics are grids of devices joined only by labels, and
@@ -121,8 +124,10 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
      - Power stands at 13.65 of 14 mW at tt, and the clock buffer alone draws
        3.7 mA, so any current added to mend case 11 breaks the power row.
      - serious
-     - Cut the clock load first and print the power split. Not done yet.
-     - row ``power``; open item ``budget_clock_power``
+     - Cut the clock load first and print the power split. The split is
+       printed. The clock load is not cut in this version.
+     - row ``power``; the power bench's split figures; open items
+       ``budget_clock_power`` and ``power_split``
    * - 14
      - The encoder's cell netlist takes its fan-out and clock buffers from
        the project's own script, so the power run and the capture timing rest

@@ -79,8 +79,10 @@ OPEN means that everything that failed is on the list of open items in
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the netlists, the encoder and its cell netlist, then runs the converter bench at tt, prints its figures and names the rows that it misses. It fails only when the run prints no figures. It takes about 17 minutes on one core. |
+| `make` | Builds the netlists, the encoder and its cell netlist, then runs the converter bench at tt, prints its figures and names the rows that it misses. It fails only when the run prints no figures. It takes about 8 minutes on one core. |
 | `make test` | Builds everything, runs the unit tests and the encoder's RTL bench, prints the open items and runs `signoff run` whole on `signoff/rollcheck.toml` and `signoff/array.toml` (this is what CI runs, through `.ci/run`) |
+| `make layout` | Draws the slice array with its ladder in Magic (`layout/array.tcl`) and writes `build/layout/array.gds` |
+| `make rules` | Runs the project's own substrate-tie (LU.b) and wide-line spacing scripts on the array's GDS. `make test` runs it too. |
 | `make crossings` | Runs the bias, preamp, decision, clock and offset benches at the crossing corners of `crossings/crossings.toml`, outside CI, with logs in `build/crossings/`. Its results are in `doc/crossings.rst`. Use `make -j5 crossings` to run the benches side by side. |
 
 `signoff sim signoff/rollcheck.toml BENCH --corner tt` runs one bench at one
@@ -120,7 +122,8 @@ position 17m mod 64 of the record.
 | `synth/` | Yosys script and the script that writes the encoder's kit-cell netlist |
 | `benches/` | ngspice decks and their post scripts |
 | `rollcheck/` | ENOB, aperture fit and the benches' waveform analysis |
-| `signoff/` | Sign-off configurations (the converter on schematics, and the slice array that is to be drawn), the locked limits and the open items |
+| `layout/` | Magic script of the slice array, its LVS netlist, the GDS post-step for rppd, the picture script and the rule scripts in `layout/rules/` |
+| `signoff/` | Sign-off configurations (the converter on schematics, and the drawn slice array), the locked limits and the open items |
 | `crossings/` | Configuration of the crossing corners, used only by `make crossings` |
 | `tests/` | Unit tests and their cases |
 | `doc/` | Design review, design notes and the crossing runs |
@@ -130,7 +133,9 @@ position 17m mod 64 of the record.
 Each bench run is one single-threaded ngspice job. The times below are the
 wall-clock seconds of each run in an earlier `make test` with one job on each
 of 8 cores, which equals its CPU time, and the signoff sim runs of the
-recovery bench. The converter and power rows are CPU seconds of
+recovery bench. The ramp row is one `signoff sim` run at tt and the array
+decision row the two runs of one `signoff run signoff/array.toml` with three
+jobs, both of this version. The converter and power rows are CPU seconds of
 `signoff sim` runs of this version, measured with `/usr/bin/time` while other
 jobs shared the machine: the converter at tt, ss and ss_cold (its ff run was
 not timed), and the power bench at tt. Before it was shortened, the
@@ -142,7 +147,8 @@ a run in the earlier `make test`, so those conditions were slower.
 | converter | 4 | 325 to 432 | about 1550 |
 | power | 1 | 1189 | 1189 |
 | offset | 120 | 7 to 12 | 960 |
-| ramp | 1 | 610 | 610 |
+| ramp | 1 | 521 | 521 |
+| array decision, extracted (`signoff/array.toml`) | 2 | about 350 | about 700 |
 | clock | 4 | 46 to 54 | 200 |
 | preamp | 5 | 16 to 20 | 90 |
 | recovery | 4 | 15 to 17 | 63 |
