@@ -224,6 +224,22 @@ proc part {name from share} {
     set size($name) [list $type [expr {double($width) * $share / $fingers}] $length $share]
 }
 
+# Input pair in common centroid, ABBA halves between two dummies
+proc centroid_pair {cell fingers source left_drain left_gate right_drain right_gate} {
+    part $cell.M1a $cell.M1 $fingers
+    part $cell.M1b $cell.M1 $fingers
+    part $cell.M2a $cell.M2 $fingers
+    part $cell.M2b $cell.M2 $fingers
+    part $cell.DL $cell.M1 1
+    part $cell.DR $cell.M1 1
+    mos $cell.DL row2 {VSS VSS} VSS
+    mos $cell.M1a row2 [alternate $fingers $source $left_drain] $left_gate
+    mos $cell.M2a row2 [alternate $fingers $source $right_drain] $right_gate
+    mos $cell.M2b row2 [alternate $fingers $source $right_drain] $right_gate
+    mos $cell.M1b row2 [alternate $fingers $source $left_drain] $left_gate
+    mos $cell.DR row2 {VSS VSS} VSS
+}
+
 # Draw the slice
 load slice -silent
 box 0 0 0 0
@@ -328,18 +344,7 @@ foreach row {row2 row3} {
 }
 
 # Row 2: preamp pair in common centroid with dummies
-part pre.M1a pre.M1 4
-part pre.M1b pre.M1 4
-part pre.M2a pre.M2 4
-part pre.M2b pre.M2 4
-part pre.DL pre.M1 1
-part pre.DR pre.M1 1
-mos pre.DL row2 {VSS VSS} VSS
-mos pre.M1a row2 [alternate 4 TAIL OUTN] VIN
-mos pre.M2a row2 [alternate 4 TAIL OUTP] TAP
-mos pre.M2b row2 [alternate 4 TAIL OUTP] TAP
-mos pre.M1b row2 [alternate 4 TAIL OUTN] VIN
-mos pre.DR row2 {VSS VSS} VSS
+centroid_pair pre 4 TAIL OUTN VIN OUTP TAP
 set preamp_right $cursor(row2)
 
 # Row 3: preamp clamp sources and their bias diode
@@ -358,18 +363,7 @@ jumper VBP [expr {$preamp_right + 0.4}] {ch0s ch2s ch3g}
 foreach row {row2 row3} {
     set cursor($row) [expr {$preamp_right + 1.4}]
 }
-part cmp.M1a cmp.M1 3
-part cmp.M1b cmp.M1 3
-part cmp.M2a cmp.M2 3
-part cmp.M2b cmp.M2 3
-part cmp.DL cmp.M1 1
-part cmp.DR cmp.M1 1
-mos cmp.DL row2 {VSS VSS} VSS
-mos cmp.M1a row2 [alternate 3 TAILC DIP] OUTP
-mos cmp.M2a row2 [alternate 3 TAILC DIN] OUTN
-mos cmp.M2b row2 [alternate 3 TAILC DIN] OUTN
-mos cmp.M1b row2 [alternate 3 TAILC DIP] OUTP
-mos cmp.DR row2 {VSS VSS} VSS
+centroid_pair cmp 3 TAILC DIP OUTP DIN OUTN
 mos cmp.MT row2 [alternate 6 VSS TAILC] CLK
 mos cmp.M3 row2 {DIP CMPN} CMPP
 mos cmp.M4 row2 {DIN CMPP} CMPN

@@ -1,5 +1,6 @@
 """Layers of a GDS by the kit's names."""
 
+import argparse
 import os
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -78,3 +79,22 @@ def load(gds, layer_map, names, top=None):
         region.merge()
         regions[name] = region
     return layout.dbu, cell.name, regions
+
+
+def command_line(description):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("gds")
+    parser.add_argument("--layers", help="KLayout layer properties file of the kit (default: the kit's own)")
+    parser.add_argument("--top", help="top cell, if the layout has more than one")
+    return parser.parse_args()
+
+
+def read_layout(script, arguments, names):
+    """load() for a script's command line, or None after reporting why the layout can't be read."""
+    try:
+        layer_map = read_map(arguments.layers or default_map())
+        progress(script, f"reading {arguments.gds}")
+        return load(arguments.gds, layer_map, names, arguments.top)
+    except RuleError as error:
+        progress(script, f"error: {error}")
+        return None

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Substrate tie distance (LU.b)."""
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layers import RuleError, default_map, load, progress, read_map  # noqa: E402
+from layers import command_line, progress, read_layout  # noqa: E402
 
 SCRIPT = "lu_b"
 LIMIT_UM = 20.0
@@ -64,20 +63,13 @@ def worst_distance(nplus, ties):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Check that every part of an N+ area outside NWell lies within 20 um of a substrate tie.")
-    parser.add_argument("gds")
-    parser.add_argument("--layers", help="KLayout layer properties file of the kit (default: the kit's own)")
-    parser.add_argument("--top", help="top cell, if the layout has more than one")
-    arguments = parser.parse_args()
+    arguments = command_line("Check that every part of an N+ area outside NWell lies within 20 um of a substrate tie.")
 
     # Read the layout
-    try:
-        layer_map = read_map(arguments.layers or default_map())
-        progress(SCRIPT, f"reading {arguments.gds}")
-        dbu, top, regions = load(arguments.gds, layer_map, NAMES, arguments.top)
-    except RuleError as error:
-        progress(SCRIPT, f"error: {error}")
+    layout = read_layout(SCRIPT, arguments, NAMES)
+    if layout is None:
         return 2
+    dbu, top, regions = layout
 
     # Derive N+ areas and ties
     nplus, ties = derive(regions)

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Space beside wide metal lines."""
 
-import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from layers import RuleError, default_map, load, progress, read_map  # noqa: E402
+from layers import command_line, progress, read_layout  # noqa: E402
 
 SCRIPT = "wide_space"
 
@@ -72,21 +71,14 @@ def check(regions, dbu):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Check the space beside wide lines on Metal1 to Metal5 and TopMetal2.")
-    parser.add_argument("gds")
-    parser.add_argument("--layers", help="KLayout layer properties file of the kit (default: the kit's own)")
-    parser.add_argument("--top", help="top cell, if the layout has more than one")
-    arguments = parser.parse_args()
+    arguments = command_line("Check the space beside wide lines on Metal1 to Metal5 and TopMetal2.")
 
     # Read the layout
-    try:
-        layer_map = read_map(arguments.layers or default_map())
-        progress(SCRIPT, f"reading {arguments.gds}")
-        names = sorted({rule[1] for rule in RULES})
-        dbu, top, regions = load(arguments.gds, layer_map, names, arguments.top)
-    except RuleError as error:
-        progress(SCRIPT, f"error: {error}")
+    names = sorted({rule[1] for rule in RULES})
+    layout = read_layout(SCRIPT, arguments, names)
+    if layout is None:
         return 2
+    dbu, top, regions = layout
 
     # Check each rule
     progress(SCRIPT, f"checking {top}")
