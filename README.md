@@ -31,42 +31,55 @@ over temperature.
 
 ## Results
 
-Every figure below is from a schematic simulation (no layout is drawn yet),
-made by the `.ci/run` of this version in a fresh clone on 2026-12-24, whose
-`make test` ended SIGNOFF OPEN on `signoff/rollcheck.toml` and on
-`signoff/array.toml`. The figures of the crossing corners, made by
-`make crossings`, are in `doc/crossings.rst`. The rows not met, and every part
+The figures below were made by one `.ci/run` of commit db56262 in a fresh
+clone with an empty HOME on 2026-12-24. Its `make test` ended SIGNOFF OPEN on
+`signoff/rollcheck.toml` and on `signoff/array.toml`, and took 34.7 minutes
+(107 CPU minutes) on 8 cores. Each row names its bench and its netlist. The
+converter, ramp and power benches still run the schematic array with its
+estimated wire loads, because the extracted array runs about five times
+slower (see `signoff/pending`). The drawn array is checked on its own in
+`signoff/array.toml`: zero DRC errors, an LVS match, the planted layout fault
+caught, and the decision bench run on its extraction. The figures of the
+crossing corners, made by `make crossings` on the previous version of the
+same circuits, are in `doc/crossings.rst`. The rows not met, and every part
 of the specification not built yet (the SystemVerilog model, the agreement
-and reorder figures, the logic bench, the OpenROAD flow, the array layout and
-the datasheet), are listed with their reasons in `signoff/pending`. Figures
-from the model and from an extracted layout do not exist yet.
+and reorder figures, the logic bench, the OpenROAD flow and the datasheet),
+are listed with their reasons in `signoff/pending`. No figure comes from the
+model yet.
+
+![Slice array with its ladder](doc/array_layout.png)
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
-| ENOB, 64-point record (converter) | at least 3.5 bit | 3.67 | 3.61 | 3.24 | 3.76 | missed at ss_cold |
-| Largest code error against the ideal quantizer at the fitted aperture delay (converter) | at most 1 LSB | 1 | 1 | 2 | 1 | missed at ss_cold |
-| Tone amplitude in the codes over the source's (converter) | at least 0.95 | 0.959 | 0.853 | 0.790 | 0.945 | missed at ss, ss_cold and ff |
-| Test-mode codes differing from normal-mode codes, 7 kept codes (converter) | 0 | 0 | 0 | 0 | 0 | met |
-| Tap 8 ripple with the Nyquist tone (converter) | at most 2 mV | 2.10 | 1.78 | 1.36 | 2.63 | missed at tt and ff |
-| Capture margin, 190 ps setup and 100 ps hold, no clock tree (converter) | at least 0 ps | 204 | 36 | 19 | 204 | met |
-| Preamp recovery from 250 mV below tap 15 at the Nyquist slew (recovery) | at most 115 ps | 161 | 145 | 178 | 153 | missed |
-| Missing codes on a slow full-range ramp (ramp) | 0 | 0 | | | | met |
-| Power, every supply and reference pin, encoder as kit cells (power) | at most 14 mW | 13.65 | | | | met |
-| Offset sigma at tap 1, 30 mismatch samples (offset) | at most 4 mV | 2.71 | 2.85 | 2.65 | 3.04 | met |
-| Offset sigma at tap 8, 30 samples (offset) | at most 4 mV | 3.28 | 3.35 | 3.10 | 3.49 | met |
-| Offset sigma at tap 15, 30 samples (offset) | at most 4 mV | 2.94 | 3.41 | 2.91 | 2.96 | met |
-| Decision time at 5 mV overdrive (decision) | at most 350 ps at ss, ss_cold | | 300 | 323 | | met |
-| Bias start-up, 10 ns and 100 us supply ramps (bias) | at most 1000 ns | 141 | 604 | 166 | 304 | met |
-| Preamp gain at tap 8 (preamp) | at least 4 at ss, ss_cold | | 3.63 | 3.89 | | missed |
-| Preamp bandwidth, loaded (preamp) | at least 3 GHz at ss, ss_cold | | 2.02 | 1.79 | | missed |
-| Tail headroom at tap 1 (preamp) | at least 50 mV at ss, ss_cold | | 52.4 | 124 | | met |
-| Pair saturation at tap 15, full switch (preamp) | at least 0 mV at ss, ss_cold | | -38.4 | 231 | | missed at ss |
-| Pair saturation at tap 15, ff at 125 C and 1.08 V (preamp) | at least 0 mV | | | | -130 | missed |
-| Input load of the 15 pairs (preamp) | at most 1.0 pF | 1.06 | 1.35 | 0.85 | 0.96 | missed at tt and ss |
-| Input load of the 15 pairs, ff at 125 C and 1.08 V (preamp) | at most 1.0 pF | | | | 1.54 | missed |
-| Clock skew at the slices (clock) | at most 5 ps | 0.56 | 0.67 | 0.35 | 0.46 | met |
-| Clock edge at the slices, 10 to 90% (clock) | at most 40 ps | 27.1 | 38.4 | 34.7 | 19.4 | met |
-| CLKD after CLKA (clock) | 600 ps at ss, ss_cold to 900 ps at ff | | 861 | 816 | 650 | met |
+| ENOB, 64-point record (converter, schematic) | at least 3.5 bit | 3.67 | 3.61 | 3.24 | 3.76 | missed at ss_cold |
+| Largest code error against the ideal quantizer at the fitted aperture delay (converter, schematic) | at most 1 LSB | 1 | 1 | 2 | 1 | missed at ss_cold |
+| Tone amplitude in the codes over the source's (converter, schematic) | at least 0.95 | 0.959 | 0.853 | 0.790 | 0.945 | missed at ss, ss_cold and ff |
+| Test-mode codes differing from DOUT at the kept samples, 7 kept codes in 120 clocks (converter, schematic) | 0 | 0 | 0 | 0 | 0 | met |
+| Tap 8 ripple with the Nyquist tone (converter, schematic) | at most 2 mV | 2.11 | 1.76 | 1.35 | 2.66 | missed at tt and ff |
+| Capture margin, 190 ps setup and 100 ps hold, no clock tree (converter, schematic) | at least 0 ps | 197 | 75 | 33 | 221 | met |
+| Preamp recovery from 250 mV below tap 15 at the Nyquist slew (recovery, schematic) | at most 115 ps | 161 | 145 | 178 | 153 | missed |
+| Missing codes on a slow full-range ramp (ramp, schematic) | 0 | 0 | | | | met |
+| Power, every supply and reference pin, encoder as kit cells (power, schematic) | at most 14 mW | 13.65 | | | | met |
+| Power split at tt: slices, clock buffer (an upper estimate), bias, ladder, encoder (power, schematic) | design target 12 mW in all | 5.89, 4.97, 0.02, 0.38, 2.39 | | | | target missed |
+| Offset sigma at tap 1, 30 mismatch samples (offset, schematic) | at most 4 mV | 2.71 | 2.85 | 2.65 | 3.04 | met |
+| Offset sigma at tap 8, 30 samples (offset, schematic) | at most 4 mV | 3.28 | 3.35 | 3.10 | 3.49 | met |
+| Offset sigma at tap 15, 30 samples (offset, schematic) | at most 4 mV | 2.94 | 3.41 | 2.91 | 2.96 | met |
+| Decision time at 5 mV overdrive (decision, slice schematic) | at most 350 ps at ss, ss_cold | | 300 | 323 | | met |
+| Decision time at 5 mV overdrive at taps 1, 8 and 15 (array decision, extracted array) | at most 350 ps at ss, ss_cold | | no decision within 1 ns | no decision within 1 ns | | missed |
+| DRC errors and LVS of the drawn array (`signoff/array.toml`, layout) | 0, match | 0, match | | | | met |
+| Farthest N+ area from a substrate tie (`make rules`, layout) | at most 20 um | 18.77 | | | | met |
+| Wide-line spacing violations on Metal1 to 5 and TopMetal2 (`make rules`, layout) | 0 | 0 | | | | met |
+| Bias start-up, 10 ns and 100 us supply ramps (bias, schematic) | at most 1000 ns | 141 | 604 | 166 | 304 | met |
+| Preamp gain at tap 8 (preamp, schematic) | at least 4 at ss, ss_cold | | 3.63 | 3.89 | | missed |
+| Preamp bandwidth, loaded (preamp, schematic) | at least 3 GHz at ss, ss_cold | | 2.02 | 1.79 | | missed |
+| Tail headroom at tap 1 (preamp, schematic) | at least 50 mV at ss, ss_cold | | 52.4 | 124 | | met |
+| Pair saturation at tap 15, full switch (preamp, schematic) | at least 0 mV at ss, ss_cold | | -38.4 | 231 | | missed at ss |
+| Pair saturation at tap 15, ff at 125 C and 1.08 V (preamp, schematic) | at least 0 mV | | | | -130 | missed |
+| Input load of the 15 pairs (preamp, schematic) | at most 1.0 pF | 1.06 | 1.35 | 0.85 | 0.96 | missed at tt and ss |
+| Input load of the 15 pairs, ff at 125 C and 1.08 V (preamp, schematic) | at most 1.0 pF | | | | 1.54 | missed |
+| Clock skew at the slices (clock, schematic) | at most 5 ps | 0.56 | 0.67 | 0.35 | 0.46 | met |
+| Clock edge at the slices, 10 to 90% (clock, schematic) | at most 40 ps | 27.1 | 38.4 | 34.7 | 19.4 | met |
+| CLKD after CLKA (clock, schematic) | 600 ps at ss, ss_cold to 900 ps at ff | | 861 | 816 | 650 | met |
 
 ## Commands
 
