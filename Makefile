@@ -1,7 +1,6 @@
 # Rollcheck build and test
 SHELL := bash
 PYTHON ?= python3
-PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := ladder bias preamp comparator srlatch clkbuf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -34,11 +33,11 @@ build/layout/array.gds: layout/array.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@grep '^array:' build/layout/magic.log
 	@test -s $@ || { echo "layout: Magic wrote no GDS, see build/layout/magic.log"; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@ || { rm -f $@; exit 1; }
+	$(PYTHON) layout/extblock.py $@ || { rm -f $@; exit 1; }
 
 # Picture of the layout for the documents
 doc/array_layout.png: build/layout/array.gds layout/render.py
-	$(PYTHON_EXE) layout/render.py $< $@
+	$(PYTHON) layout/render.py $< $@
 
 # Run the converter at tt and print its figures
 # signoff sim exits 1 when a row misses, so the run counts as failed only

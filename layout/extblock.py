@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 GATPOLY, POLYRES, EXTBLOCK = (5, 0), (128, 0), (111, 0)
-MARGIN_NM = 180
+MARGIN_UM = 0.18
 
 
 def main(path):
@@ -13,6 +13,7 @@ def main(path):
     poly = layout.layer(*GATPOLY)
     marker = layout.layer(*POLYRES)
     block = layout.layer(*EXTBLOCK)
+    margin = round(MARGIN_UM / layout.dbu)
     count = 0
 
     # Grow each resistor's poly, heads included, into its EXTBlock
@@ -21,7 +22,7 @@ def main(path):
         if bodies.is_empty():
             continue
         heads = db.Region(cell.shapes(poly)).interacting(bodies)
-        cell.shapes(block).insert((heads + bodies).merged().sized(MARGIN_NM))
+        cell.shapes(block).insert((heads + bodies).merged().sized(margin))
         count += 1
     layout.write(path)
     print(f"extblock: {count} resistor cells marked in {path}")
