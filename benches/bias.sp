@@ -71,11 +71,30 @@ let startup_ns = startupfast
 if startupslow gt startupfast
   let startup_ns = startupslow
 end
+
+* final tail currents, the lower of the two ramps
+let tailfast_ua = 1e6 * finalfast / 15
+let tailslow_ua = 1e6 * finalslow / 15
+let tail_ua = tailfast_ua
+if tailslow_ua lt tailfast_ua
+  let tail_ua = tailslow_ua
+end
+
+* fail a reference that did not start
+* Settling is timed against each run's own final current, so a reference
+* that stays off reads as settled at once. A tail under half the design
+* 200 uA, or two ramps that end more than 5% apart, counts as no start-up
+* and reads as the whole run.
+let spread = 2 * abs(finalfast - finalslow) / (abs(finalfast) + abs(finalslow) + 1e-12)
+let started = (tail_ua ge 100) * (spread le 0.05)
+if started eq 0
+  let startup_ns = 1e9 * time[last]
+end
+let tail_spread_pct = 100 * spread
 let vbn_v = vbnfast[last]
-let tail_ua = 1e6 * finalfast / 15
 
 * start-up node, near VSS once the branch is off
 let startup_node_mv = 1e3 * v(xbiasfast.su)[last]
-print startupfast startupslow startup_ns vbn_v tail_ua startup_node_mv
+print startupfast startupslow startup_ns tailfast_ua tailslow_ua tail_ua tail_spread_pct started vbn_v startup_node_mv
 .endc
 .end

@@ -1704,3 +1704,43 @@ because its slice 8 made no falling decision within the clock period at
 3 mV below its measured offset, which fits the comparator's lean described
 above. That
 run feeds only the stretch row, which gates nothing, and it stays listed.
+
+Start-up figure that passed a dead reference
+--------------------------------------------
+
+The bias bench timed each supply ramp's settling against that run's own
+final tail current and checked nothing else. A reference that stays at zero
+current reads as settled at once, so the ``bias_startup`` row could pass a
+reference that never starts. A copy whose VBN mirror (MP3) had its gate on
+AVDD, so that no tail current can flow, read 1.47 ns and met the row.
+
+The bench now counts start-up as failed when either ramp ends with a tail
+current under half of the 200 uA design value, or when the two ramps end
+more than 5% apart. A failed start-up reads as the whole run (102,000 ns),
+far above the 1,000 ns limit. The lower final tail current of the two ramps
+is printed as ``tail_ua`` and holds the ``bias_tail`` row (at least 100 uA)
+at every corner. The same copy now reads 102,000 ns with a tail current of
+0.08 nA.
+
+The start-up branch (MS1, MS2 and MS3) was then removed from a copy of the
+bias netlist and the bench was run with
+``signoff sim signoff/rollcheck.toml bias --corner C --samples 0``. The
+reference still leaves its zero-current state by leakage in every run, so
+the new rule does not fire, and the settling time tells the two apart only
+when cold.
+
+========  ====================  ====================  ===============
+Corner    with start-up (ns)    without start-up (ns) tail (uA)
+========  ====================  ====================  ===============
+tt        140.7                 803.5                 204.0
+ss        604.4                 786.1                 237.1
+ss_cold   166.3                 9,730.6               127.9
+ff        304.2                 758.8                 188.5
+========  ====================  ====================  ===============
+
+At ss_cold, the coldest corner with the least leakage, the copy without
+start-up reads 9,730.6 ns and misses the row. The planted start-up fault
+(MS3's gate on VSS) reads 8,507.3 ns there and 800.1 ns at tt, so it is
+caught at ss_cold only. Note that a reference without its start-up branch
+meets the row at the warm and fast corners, because leakage there starts it
+within 1 us.
