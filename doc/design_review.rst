@@ -5,8 +5,10 @@ The plan was reviewed before any circuit was designed, by reviewers who had
 no part in it and read only the specification and the plan. They worked
 concrete cases through it by reading and arithmetic. The first schematic
 landing was then read as a design review of its own, with its netlists,
-benches and waveforms, which added cases 11 to 14. A second reading of the
-plan added cases 15 to 17. Each finding below changed the plan, and no
+benches and waveforms, which added cases 11 to 14. The landing with the
+drawn array, the model and the flow was read the same way, with a short
+probe run of held inputs on the slice schematic, which added cases 15 to 19.
+A second reading of the plan added cases 20 to 22. Each finding below changed the plan, and no
 requirement was eased. The last column names the test or run that covers the
 case, or the open item in ``signoff/pending`` where that part is not built yet.
 
@@ -150,6 +152,61 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
      - row ``power`` (power bench with the routed encoder cells); flow
        bench
    * - 15
+     - The comparator remembers its last decision. DIP and DIN end the reset
+       phase about 22 mV apart, so with VIN held 2 mV from tap 1 or tap 15
+       at ss_cold T alternates on every clock, and a slow ramp at tt on the
+       extracted array steps back 7 times.
+     - serious
+     - Reset or equalise every internal node of the StrongARM, so that the
+       thresholds after a run of ones and after a run of zeros differ by at
+       most 0.5 mV at VIN. Not built yet.
+     - open item ``budget_memory`` (the hold bench and the ramp's
+       ``steps_down`` row are not built yet)
+   * - 16
+     - The decision row is missed on the extracted array at ss_cold
+       (359.0 ps), and every flip that the decision benches time follows an
+       opposite decision, so the memory of case 15 helps it. The preamp's
+       gain-bandwidth product is about 4.2 GHz at the slow corners.
+     - serious
+     - Spend the power that case 17 frees in the front end, with a preamp
+       gain-bandwidth product of at least 8 GHz and a lighter SR latch.
+       Not built yet.
+     - row ``decision_time`` of ``signoff/array.toml``, open; open items
+       ``rollcheck:spec:preamp_gain``, ``rollcheck:spec:preamp_bandwidth``
+       and ``model_enob_stretch``
+   * - 17
+     - The power row was met on an encoder without its routed wires and in
+       normal mode only, with a loosened reltol, and the clock buffer drew
+       2.2 pF of charge each cycle for a load of about 0.5 pF.
+     - serious
+     - The power bench gives every routed net of the encoder its capacitance
+       from the flow's SPEF and runs 40 clocks in normal and 40 in test
+       mode, reporting the worse. The clock chain is sized for its load, and
+       the clock bench prints its charge per cycle over C_CLKA times AVDD.
+     - row ``power`` and its split (power bench); row ``charge_ratio``
+       (clock bench at tt); ``tests/test_write_cells.py``
+   * - 18
+     - The start-up figure passed a reference that never starts, because
+       each ramp was timed against its own final current.
+     - serious
+     - A ramp whose final tail current is under half the 200 uA design
+       value, or two ramps that end more than 5% apart, read as no start-up.
+       The final tail current has a row of its own.
+     - rows ``bias_startup`` and ``bias_tail`` (bias bench, every corner);
+       the planted start-up fault; a copy with a dead VBN mirror (design
+       notes, start-up figure that passed a dead reference)
+   * - 19
+     - The model is characterised on the slice netlist with estimated wire
+       loads that differ from the drawing (none on DIP and DIN), the
+       agreement compares ENOB alone, and die 2 at ss_cold gave no value, so
+       the stretch figure is the worst of the dies that ran.
+     - minor
+     - Take the slice's wire loads from the drawing, print the codes that
+       differ between model and transistors, give each timed decision at
+       least 1 ns, and fail a die that can't be characterised. Not built
+       yet.
+     - open item ``model_wire_loads``
+   * - 20
      - The d_cosim encoder has no clock tree. A routed tree adds about 0.3 ns
        at ss, so the real flops may capture after slices with large overdrive
        already show the next sample.
@@ -160,7 +217,7 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
      - row ``capture_margin`` (converter, with the routed tree's latency at
        each corner); the thermometer arrival window in the flow's
        constraints (``flow/encoder.sdc``)
-   * - 16
+   * - 21
      - The only sign-off configuration is for schematics, so an array layout
        with an LVS error, or with long wires that slow the decision, would
        never be gated.
@@ -172,7 +229,7 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
        array decision bench on the extraction); the array ``[[cell]]`` of
        ``signoff/rollcheck.toml``, whose reduced extraction the converter,
        ramp and power benches simulate
-   * - 17
+   * - 22
      - A metastable thermometer bit at tap 8 feeds the one-hot terms of both
        codes 7 and 8, so the output can read 15 or 0.
      - serious
