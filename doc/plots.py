@@ -2,13 +2,24 @@
 
 import argparse
 import math
+import os
 import sys
 import tempfile
+import textwrap
 import tomllib
 from pathlib import Path
 
-import klayout.db as db
-import klayout.lay as lay
+# Give matplotlib a configuration folder it can write
+# CI runs with an empty HOME, where matplotlib can't keep its font cache.
+if not os.environ.get("MPLCONFIGDIR"):
+    MATPLOTLIB_FOLDER = tempfile.TemporaryDirectory(prefix="matplotlib-")
+    os.environ["MPLCONFIGDIR"] = MATPLOTLIB_FOLDER.name
+
+import matplotlib  # noqa: E402
+import numpy  # noqa: E402
+
+matplotlib.use("Agg")
+from matplotlib.figure import Figure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -20,128 +31,69 @@ CONFIG = ROOT / "signoff" / "rollcheck.toml"
 CORNERS = ["tt", "ss", "ss_cold", "ff"]
 NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "model": "model"}
 
-# Inks as GDS layer and colour
-INKS = {
-    "grid": (1, 0xd8d8d8),
-    "frame": (2, 0x000000),
-    "limit": (3, 0xc03020),
-    "data": (4, 0x2060c0),
-    "tone": (5, 0xc03020),
-    "text": (6, 0x000000),
-}
+# Model records and the tone they hold
+MODEL_BINS = [31, 63, 127, 255, 511, 757, 1023]
+MODEL_POINTS = 2048
+SAMPLE_RATE_MHZ = 1000.0
+TONE_CENTRE = 0.86
+TONE_AMPLITUDE = 0.151
+FIRST_THRESHOLD = 0.72
+LSB = 0.02
+FLOOR_DBFS = -80.0
+
+# Picture size and colours
+SIZE = (8.0, 5.0)
+DPI = 100
+DATA = "#2060c0"
+ALERT = "#c03020"
+GRID = "#d8d8d8"
 
 
 class PlotError(ValueError):
     """A run folder does not hold what a plot needs."""
 
 
-class Canvas:
-    """A picture drawn as layout shapes and rendered by KLayout, one unit a pixel."""
-
-    def __init__(self, width, height):
-        self.width = width
-        self.height = height
-        self.layout = db.Layout()
-        self.layout.dbu = 0.01
-        self.cell = self.layout.create_cell("plot")
-        self.layers = {name: self.layout.layer(number, 0) for name, (number, _) in INKS.items()}
-        self.font = db.TextGenerator.default_generator()
-
-    def line(self, points, ink="frame", width=1.5):
-        path = db.DPath([db.DPoint(x, y) for x, y in points], width)
-        self.cell.shapes(self.layers[ink]).insert(path)
-
-    def dashed(self, start, end, ink="limit", dash=8.0):
-        length = math.dist(start, end)
-        for offset in range(0, int(length), int(2 * dash)):
-            first = offset / length
-            last = min(offset + dash, length) / length
-            self.line([
-                (start[0] + first * (end[0] - start[0]), start[1] + first * (end[1] - start[1])),
-                (start[0] + last * (end[0] - start[0]), start[1] + last * (end[1] - start[1])),
-            ], ink)
-
-    def box(self, left, bottom, right, top, ink="data"):
-        self.cell.shapes(self.layers[ink]).insert(db.DBox(left, bottom, right, top))
-
-    def text(self, words, x, y, size=11, ink="text", align="left"):
-        # KLayout's default font is 0.8 units high at magnification 1
-        region = self.font.text(words, self.layout.dbu, size / 0.8)
-        width = region.bbox().width() * self.layout.dbu
-        shift = {"left": 0.0, "center": -width / 2, "right": -width}[align]
-        region.move(db.Vector(round((x + shift) / self.layout.dbu), round(y / self.layout.dbu)))
-        self.cell.shapes(self.layers[ink]).insert(region)
-
-    def save(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        with tempfile.TemporaryDirectory() as folder:
-            gds = Path(folder) / "plot.gds"
-            self.layout.write(str(gds))
-            view = lay.LayoutView()
-            view.set_config("background-color", "#ffffff")
-            view.set_config("grid-visible", "false")
-            view.set_config("text-visible", "false")
-            index = view.load_layout(str(gds), True)
-            view.max_hier()
-            for name, (number, colour) in INKS.items():
-                props = lay.LayerPropertiesNode()
-                props.source = f"{number}/0@{index + 1}"
-                props.name = name
-                props.fill_color = colour
-                props.frame_color = colour
-                props.dither_pattern = 0
-                view.insert_layer(view.end_layers(), props)
-            view.zoom_box(db.DBox(0, 0, self.width, self.height))
-            view.save_image(str(path), self.width, self.height)
-        print(f"plots: wrote {path}")
+def new_figure(title, lines, panels=1):
+    """A figure with its title, the lines that name the runs, and its panels side by side."""
+    lines = [wrapped for line in lines for wrapped in textwrap.wrap(line, 118)]
+    figure = Figure(figsize=SIZE, dpi=DPI)
+    figure.text(0.02, 0.965, title, ha="left", va="top", fontsize=12, fontweight="bold")
+    figure.text(0.02, 0.905, "\n".join(lines), ha="left", va="top", fontsize=8.5, linespacing=1.4)
+    top = 0.84 - 0.035 * len(lines)
+    figure.subplots_adjust(left=0.09, right=0.97, bottom=0.12, top=top, wspace=0.28)
+    axes = figure.subplots(1, panels, squeeze=False)[0]
+    for panel in axes:
+        panel.grid(axis="y", color=GRID, linewidth=0.8)
+        panel.set_axisbelow(True)
+        panel.tick_params(labelsize=8.5)
+    return figure, list(axes), lines
 
 
-class Axes:
-    """A plot area on a canvas with linear scales."""
+def save(figure, out, title, lines):
+    path = Path(out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    metadata = {"Title": "\n".join([title, *lines]), "Software": None}
+    figure.savefig(path, dpi=DPI, metadata=metadata)
+    print(f"plots: wrote {path}")
 
-    def __init__(self, canvas, left, bottom, width, height, xrange, yrange):
-        self.canvas = canvas
-        self.left, self.bottom, self.width, self.height = left, bottom, width, height
-        self.xrange, self.yrange = xrange, yrange
 
-    def point(self, x, y):
-        xlow, xhigh = self.xrange
-        ylow, yhigh = self.yrange
-        return (self.left + (x - xlow) / (xhigh - xlow) * self.width,
-                self.bottom + (y - ylow) / (yhigh - ylow) * self.height)
-
-    def frame(self, xticks, yticks, xlabel, ylabel):
-        canvas = self.canvas
-        right, top = self.left + self.width, self.bottom + self.height
-
-        # Draw the grid and tick labels
-        for value, label in yticks:
-            _, y = self.point(self.xrange[0], value)
-            canvas.line([(self.left, y), (right, y)], "grid", 1.0)
-            canvas.text(label, self.left - 6, y - 5, 10, align="right")
-        for value, label in xticks:
-            x, _ = self.point(value, self.yrange[0])
-            canvas.line([(x, self.bottom), (x, self.bottom - 4)])
-            canvas.text(label, x, self.bottom - 18, 10, align="center")
-
-        # Draw the frame and axis names
-        canvas.line([(self.left, self.bottom), (right, self.bottom), (right, top), (self.left, top), (self.left, self.bottom)])
-        canvas.text(xlabel, self.left + self.width / 2, self.bottom - 36, 11, align="center")
-        canvas.text(ylabel, self.left, top + 8, 11)
+def limit_line(axes, limit, label):
+    axes.axhline(limit, color=ALERT, linestyle="--", linewidth=1.2)
+    axes.annotate(label, (1, limit), xycoords=("axes fraction", "data"), xytext=(-4, 3),
+                  textcoords="offset points", ha="right", va="bottom", fontsize=8, color=ALERT)
 
 
 def values_rows(run):
     """Rows of a run's spec/values.csv as (row, corner) to (value, netlist)."""
-    return {(row, where): (value, netlist) for row, where, value, netlist in results.read_values(run)}
+    try:
+        lines = results.read_values(run)
+    except results.ResultsError as error:
+        raise PlotError(str(error)) from None
+    return {(row, where): (value, netlist) for row, where, value, netlist in lines}
 
 
-# Words that name the runs in the titles, in place of their folders
-RUN_NAME = None
-
-
-def run_name(run):
-    return RUN_NAME or str(Path(run).resolve())
+def run_name(run, name=None):
+    return name or str(Path(run).resolve())
 
 
 def netlist_name(run, netlist):
@@ -179,95 +131,95 @@ def spec_minimum(name):
     raise PlotError(f"no row {name} with a minimum in {CONFIG.name}")
 
 
-def spectrum_plot(run, corner, out):
+def read_table(path):
+    print(f"plots: reading {path}")
+    try:
+        return waves.read_table(path)
+    except OSError as error:
+        raise PlotError(f"{path}: {error.strerror}") from None
+    except waves.WaveError as error:
+        raise PlotError(str(error)) from None
+
+
+def spectrum_levels(codes):
+    """Power of each bin in dBFS, a full-scale sine being 8 LSB in amplitude, no lower than the floor."""
+    power = enob.spectrum(codes)
+    return numpy.maximum(FLOOR_DBFS, 10 * numpy.log10(numpy.maximum(power, 1e-30) / 32.0))
+
+
+def spectrum_plot(run, corner, out, name=None):
     folder = Path(run) / "spec" / "converter" / corner
-    print(f"plots: reading {folder / 'converter.txt'}")
-    table = waves.read_table(folder / "converter.txt")
+    table = read_table(folder / "converter.txt")
     codes = converter.take_record(table, corner_dvdd(folder / "run.sp")).codes
     value, netlist = values_rows(run).get(("enob", corner), (None, None))
     if value is None:
         raise PlotError(f"{run}: no enob row at {corner} in spec/values.csv")
     bits = enob.enob(codes, converter.TONE_BIN)
+    levels = spectrum_levels(codes)
 
-    # Scale each bin to a full-scale sine of 8 LSB amplitude
-    power = enob.spectrum(codes)
-    floor = -80.0
-    levels = [max(floor, 10 * math.log10(max(bin_power, 1e-30) / 32.0)) for bin_power in power]
-
-    # Draw the bins
-    canvas = Canvas(640, 400)
-    axes = Axes(canvas, 70, 70, 540, 225, (0, converter.RECORD // 2 + 1), (floor, 0))
-    axes.frame(
-        [(bin_index, str(bin_index)) for bin_index in range(0, 33, 4)],
-        [(level, str(level)) for level in range(-80, 1, 20)],
-        "BIN OF THE 64-POINT RECORD (15.6 MHZ EACH)", "DBFS",
-    )
-    for bin_index in range(1, len(levels)):
-        left, bottom = axes.point(bin_index - 0.3, floor)
-        right, top = axes.point(bin_index + 0.3, levels[bin_index])
-        if top > bottom:
-            canvas.box(left, bottom, right, top, "tone" if bin_index == converter.TONE_BIN else "data")
-
-    # Name the run
-    canvas.text("OUTPUT SPECTRUM AT THE NYQUIST TONE (BIN 31)", 20, 372, 13)
-    canvas.text(f"RUN {run_name(run)}, {corner}, {netlist_name(run, netlist)}".upper(), 20, 352, 10)
-    canvas.text(f"ENOB {bits:.2f} BIT FROM THE CODES, {value:.2f} BIT IN VALUES.CSV".upper(), 20, 337, 10)
-    canvas.save(out)
+    # Draw the bins, the tone in red
+    title = f"Output spectrum at the Nyquist tone (bin {converter.TONE_BIN})"
+    lines = [f"Run {run_name(run, name)}, {corner}, {netlist_name(run, netlist)}",
+             f"ENOB {bits:.2f} bit from the codes, {value:.2f} bit in values.csv"]
+    figure, (axes,), lines = new_figure(title, lines)
+    bins = range(1, len(levels))
+    colours = [ALERT if bin_index == converter.TONE_BIN else DATA for bin_index in bins]
+    axes.bar(bins, levels[1:] - FLOOR_DBFS, bottom=FLOOR_DBFS, width=0.6, color=colours)
+    axes.set_xlim(0, converter.RECORD // 2 + 1)
+    axes.set_ylim(FLOOR_DBFS, 5)
+    axes.set_xticks(range(0, converter.RECORD // 2 + 1, 4))
+    axes.set_yticks(range(-80, 1, 20))
+    axes.set_xlabel(f"Bin of the {converter.RECORD}-point record ({SAMPLE_RATE_MHZ / converter.RECORD:.1f} MHz each)")
+    axes.set_ylabel("dBFS")
+    save(figure, out, title, lines)
 
 
-def corners_plot(runs, out):
+# Rows of the corner plot with their label, scale step and number style
+CORNER_PANELS = [("enob", "ENOB (bit)", 0.1, "{:.2f}"), ("tone_gain", "Tone gain (V/V)", 0.02, "{:.3f}")]
+
+
+def corners_plot(runs, out, name=None):
     rows = {}
+    netlists = set()
     for run in runs:
         print(f"plots: reading {Path(run) / 'spec' / 'values.csv'}")
-        rows.update(values_rows(run))
+        run_rows = values_rows(run)
+        rows.update(run_rows)
+        netlists.update(netlist_name(run, netlist) for (row, _), (_, netlist) in run_rows.items()
+                        if row in ("enob", "tone_gain"))
     corners = [corner for corner in CORNERS if ("enob", corner) in rows or ("tone_gain", corner) in rows]
     if not corners:
         raise PlotError("no enob or tone_gain row in the runs' spec/values.csv")
-    netlists = sorted({netlist_name(run, rows[key][1]) for run in runs for key in rows if key[0] in ("enob", "tone_gain")})
 
-    canvas = Canvas(640, 400)
-    panels = [("enob", "ENOB (BIT)", 0.1, "{:.2f}", "{:.1f}"), ("tone_gain", "TONE GAIN (V/V)", 0.02, "{:.3f}", "{:.2f}")]
-    for number, (name, label, step, style, tick_style) in enumerate(panels):
-        limit = spec_minimum(name)
-        values = [rows[name, corner][0] for corner in corners if (name, corner) in rows]
+    title = "ENOB and tone gain at each corner, Nyquist tone, 64 points"
+    names = ", ".join(sorted({run_name(run, name) for run in runs}))
+    lines = [f"Run {names}, {' and '.join(sorted(netlists))}"]
+    figure, panels, lines = new_figure(title, lines, len(CORNER_PANELS))
+    for axes, (row, label, step, style) in zip(panels, CORNER_PANELS):
+        limit = spec_minimum(row)
+        values = [rows[row, corner][0] for corner in corners if (row, corner) in rows]
         if not values:
-            raise PlotError(f"no {name} row in the runs' spec/values.csv")
+            raise PlotError(f"no {row} row in the runs' spec/values.csv")
 
         # Fit the scale to the values and the limit
         low = math.floor((min(values + [limit]) - step) / step) * step
         high = math.ceil((max(values + [limit]) + step) / step) * step
-        ticks = [low + step * index for index in range(round((high - low) / step) + 1)]
-        while len(ticks) > 7:
-            ticks = ticks[::2]
-        axes = Axes(canvas, 80 + number * 300, 70, 230, 225, (-0.5, len(corners) - 0.5), (low, high))
-        axes.frame([(index, corner.upper()) for index, corner in enumerate(corners)],
-                   [(tick, tick_style.format(tick)) for tick in ticks], "CORNER", label)
 
         # Draw the limit and each corner's value
-        canvas.dashed(axes.point(-0.5, limit), axes.point(len(corners) - 0.5, limit))
-        canvas.text(f"MIN {limit:g}", axes.left + axes.width - 4, axes.point(0, limit)[1] + 4, 9, "limit", "right")
+        limit_line(axes, limit, f"min {limit:g}")
         for index, corner in enumerate(corners):
-            if (name, corner) not in rows:
+            if (row, corner) not in rows:
                 continue
-            value = rows[name, corner][0]
-            x, y = axes.point(index, value)
-            canvas.box(x - 5, y - 5, x + 5, y + 5, "data" if value >= limit else "tone")
-            canvas.text(style.format(value), x, y + 9, 9, align="center")
-
-    # Name the runs
-    canvas.text("ENOB AND TONE GAIN AT EACH CORNER, NYQUIST TONE, 64 POINTS", 20, 372, 13)
-    names = ", ".join(sorted({run_name(run) for run in runs}))
-    canvas.text(f"RUN {names}, {' AND '.join(netlists)}".upper(), 20, 352, 10)
-    canvas.save(out)
-
-
-MODEL_BINS = [31, 63, 127, 255, 511, 757, 1023]
-MODEL_POINTS = 2048
-SAMPLE_RATE_MHZ = 1000.0
-TONE_CENTRE = 0.86
-TONE_AMPLITUDE = 0.151
-FIRST_THRESHOLD = 0.72
-LSB = 0.02
+            value = rows[row, corner][0]
+            axes.plot(index, value, "s", markersize=8, color=DATA if value >= limit else ALERT)
+            axes.annotate(style.format(value), (index, value), xytext=(0, 8), textcoords="offset points",
+                          ha="center", fontsize=8)
+        axes.set_xticks(range(len(corners)), corners)
+        axes.set_xlim(-0.5, len(corners) - 0.5)
+        axes.set_ylim(low, high)
+        axes.set_xlabel("Corner")
+        axes.set_title(label, loc="left", fontsize=10)
+    save(figure, out, title, lines)
 
 
 def model_folder(run, corner):
@@ -284,14 +236,19 @@ def model_records(run, corner):
     for tone_bin in MODEL_BINS:
         path = folder / f"enob_{tone_bin}_record.txt"
         print(f"plots: reading {path}")
-        codes = enob.read_record(path)
+        try:
+            codes = enob.read_record(path)
+        except OSError as error:
+            raise PlotError(f"{path}: {error.strerror}") from None
+        except enob.RecordError as error:
+            raise PlotError(str(error)) from None
         if len(codes) != MODEL_POINTS:
             raise PlotError(f"{path}: {len(codes)} codes, not {MODEL_POINTS}")
         records[tone_bin] = codes
     return records
 
 
-def frequency_plot(model_run, converter_runs, corner, out):
+def frequency_plot(model_run, converter_runs, corner, out, name=None):
     records = model_records(model_run, corner)
     model = [(tone_bin / MODEL_POINTS * SAMPLE_RATE_MHZ, enob.enob(codes, tone_bin)) for tone_bin, codes in records.items()]
     transistors = []
@@ -299,31 +256,28 @@ def frequency_plot(model_run, converter_runs, corner, out):
         value, netlist = values_rows(run).get(("enob", corner), (None, None))
         if value is None:
             raise PlotError(f"{run}: no enob row at {corner} in spec/values.csv")
-        transistors.append((converter.TONE_BIN / converter.RECORD * SAMPLE_RATE_MHZ, value, netlist_name(run, netlist)))
+        mhz = converter.TONE_BIN / converter.RECORD * SAMPLE_RATE_MHZ
+        transistors.append((mhz, value, netlist_name(run, netlist), run_name(run, name)))
+
+    title = f"ENOB against input frequency at {corner}"
+    lines = [f"Line: model, {MODEL_POINTS} points, run {run_name(model_run, name)}"]
+    lines += [f"Squares: {netlist}, {converter.RECORD} points, run {run}" for _, _, netlist, run in transistors]
+    figure, (axes,), lines = new_figure(title, lines)
 
     # Draw the model's curve and the transistor points
-    canvas = Canvas(640, 400)
-    axes = Axes(canvas, 70, 60, 540, 215, (0, 500), (3.0, 4.2))
-    axes.frame([(mhz, str(mhz)) for mhz in range(0, 501, 100)],
-               [(bits / 10, f"{bits / 10:.1f}") for bits in range(30, 43, 2)],
-               "INPUT FREQUENCY (MHZ)", "ENOB (BIT)")
-    canvas.dashed(axes.point(0, 3.5), axes.point(500, 3.5))
-    canvas.text("MIN 3.5 (64 POINTS, TRANSISTORS)", axes.left + axes.width - 4, axes.point(0, 3.5)[1] + 4, 9, "limit", "right")
-    canvas.line([axes.point(mhz, bits) for mhz, bits in model], "data", 2.0)
-    for mhz, bits in model:
-        x, y = axes.point(mhz, bits)
-        canvas.box(x - 3, y - 3, x + 3, y + 3, "data")
-    for mhz, bits, _ in transistors:
-        x, y = axes.point(mhz, bits)
-        canvas.box(x - 5, y - 5, x + 5, y + 5, "tone")
-        canvas.text(f"{bits:.2f}", x - 8, y + 8, 9, "tone", "right")
-
-    # Name the runs
-    canvas.text(f"ENOB AGAINST INPUT FREQUENCY AT {corner}".upper(), 20, 372, 13)
-    canvas.text(f"LINE: MODEL, 2048 POINTS, RUN {run_name(model_run)}".upper(), 20, 352, 9)
-    for line, (run, (_, _, label)) in enumerate(zip(converter_runs, transistors)):
-        canvas.text(f"SQUARE: {label}, 64 POINTS, RUN {run_name(run)}".upper(), 20, 338 - 14 * line, 9, "tone")
-    canvas.save(out)
+    limit = spec_minimum("enob")
+    limit_line(axes, limit, f"min {limit:g} ({converter.RECORD} points, transistors)")
+    axes.plot([mhz for mhz, _ in model], [bits for _, bits in model], "-s", color=DATA, markersize=4, linewidth=1.8)
+    for mhz, bits, _, _ in transistors:
+        axes.plot(mhz, bits, "s", markersize=8, color=ALERT)
+        axes.annotate(f"{bits:.2f}", (mhz, bits), xytext=(-8, 6), textcoords="offset points",
+                      ha="right", fontsize=8, color=ALERT)
+    every = [bits for _, bits in model] + [bits for _, bits, _, _ in transistors]
+    axes.set_xlim(0, SAMPLE_RATE_MHZ / 2 + 10)
+    axes.set_ylim(min(3.0, math.floor(min(every) * 5 - 1) / 5), max(4.2, math.ceil(max(every) * 5 + 1) / 5))
+    axes.set_xlabel("Input frequency (MHz)")
+    axes.set_ylabel("ENOB (bit)")
+    save(figure, out, title, lines)
 
 
 def transition_levels(records):
@@ -348,28 +302,27 @@ def transition_levels(records):
     return levels, dnl, inl, total
 
 
-def linearity_plot(model_run, corner, out):
+def linearity_plot(model_run, corner, out, name=None):
     records = model_records(model_run, corner)
     levels, dnl, inl, total = transition_levels(records)
 
-    # Draw DNL of codes 1 to 14 and INL of the 15 transitions
-    canvas = Canvas(640, 400)
-    for number, (name, values, first) in enumerate([("DNL (LSB)", dnl, 1), ("INL (LSB)", inl, 1)]):
-        axes = Axes(canvas, 80 + number * 300, 70, 230, 225, (0, 16), (-0.5, 0.5))
-        axes.frame([(code, str(code)) for code in range(0, 17, 4)],
-                   [(tick / 10, f"{tick / 10:.1f}") for tick in range(-5, 6, 2)], "CODE", name)
-        canvas.line([axes.point(0, 0), axes.point(16, 0)], "grid", 1.0)
-        for index, value in enumerate(values):
-            x, y = axes.point(index + first, max(-0.5, min(0.5, value)))
-            _, zero = axes.point(0, 0)
-            canvas.box(x - 4, min(y, zero), x + 4, max(y, zero), "data")
-        worst = max(values, key=abs)
-        canvas.text(f"WORST {worst:+.2f}", axes.left + 6, axes.bottom + axes.height - 16, 10)
+    title = f"DNL and INL at {corner}, model, sine histogram of {total} samples"
+    lines = [f"Run {run_name(model_run, name)}, endpoint fit"]
+    figure, panels, lines = new_figure(title, lines, 2)
 
-    # Name the run
-    canvas.text(f"DNL AND INL AT {corner}, MODEL, SINE HISTOGRAM OF {total} SAMPLES".upper(), 20, 372, 13)
-    canvas.text(f"RUN {run_name(model_run)}, ENDPOINT FIT".upper()[:110], 20, 352, 10)
-    canvas.save(out)
+    # Draw DNL of codes 1 to 14 and INL of the 15 transitions
+    for axes, (label, values) in zip(panels, [("DNL (LSB)", dnl), ("INL (LSB)", inl)]):
+        span = max(0.5, math.ceil(max(abs(value) for value in values) * 10 + 1) / 10)
+        axes.bar(range(1, len(values) + 1), values, width=0.6, color=DATA)
+        axes.axhline(0, color="black", linewidth=0.8)
+        worst = max(values, key=abs)
+        axes.text(0.03, 0.95, f"worst {worst:+.2f}", transform=axes.transAxes, ha="left", va="top", fontsize=9)
+        axes.set_xlim(0, 16)
+        axes.set_ylim(-span, span)
+        axes.set_xticks(range(0, 17, 4))
+        axes.set_xlabel("Code")
+        axes.set_title(label, loc="left", fontsize=10)
+    save(figure, out, title, lines)
 
 
 def main(argv=None):
@@ -393,17 +346,15 @@ def main(argv=None):
     linearity.add_argument("--corner", default="tt")
     linearity.add_argument("--out", default="build/plots/linearity.png")
     args = parser.parse_args(argv)
-    global RUN_NAME
-    RUN_NAME = args.name
     try:
         if args.plot == "spectrum":
-            spectrum_plot(args.run, args.corner, args.out)
+            spectrum_plot(args.run, args.corner, args.out, args.name)
         elif args.plot == "frequency":
-            frequency_plot(args.model_run, args.converter_runs, args.corner, args.out)
+            frequency_plot(args.model_run, args.converter_runs, args.corner, args.out, args.name)
         elif args.plot == "linearity":
-            linearity_plot(args.model_run, args.corner, args.out)
+            linearity_plot(args.model_run, args.corner, args.out, args.name)
         else:
-            corners_plot(args.runs, args.out)
+            corners_plot(args.runs, args.out, args.name)
     except (OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

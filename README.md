@@ -78,7 +78,7 @@ datasheet, and all are met.
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and
 d_cosim, xschem, Icarus Verilog, Yosys, Magic, Netgen, KLayout with its
 Python module, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3
-with NumPy and pytest, and
+with NumPy, matplotlib and pytest, and
 the sign-off command `signoff`, which the project needs and does not contain.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items in
