@@ -31,10 +31,13 @@ FLOW_RESULTS := build/flow/results/ihp-sg13g2/encoder/base
 
 flow: build/flow/encoder_cells.spice
 
-$(FLOW_RESULTS)/6_final.v: rtl/encoder.sv flow/encoder.mk flow/encoder.sdc flow/report.tcl flow/run.sh
+$(FLOW_RESULTS)/6_final.v: rtl/encoder.sv flow/encoder.mk flow/encoder.sdc flow/cts_leaves.tcl flow/report.tcl \
+		flow/run.sh
 	flow/run.sh
 	@touch $@
 
-# Write the routed cells in the kit's pin order for the power testbench
-build/flow/encoder_cells.spice: $(FLOW_RESULTS)/6_final.v synth/write_cells.py
-	$(PYTHON) synth/write_cells.py $< $(STDCELL_SPICE) $@
+# Write the routed cells in the kit's pin order, with their wires, for the power testbench
+$(FLOW_RESULTS)/6_final.spef: $(FLOW_RESULTS)/6_final.v
+
+build/flow/encoder_cells.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef synth/write_cells.py
+	$(PYTHON) synth/write_cells.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $(STDCELL_SPICE) $@

@@ -15,6 +15,13 @@ CLOCK_BUFFER = "sg13g2_buf_4"
 
 IDENTIFIER = r"(\\\S+|[A-Za-z_][\w$]*(?:\[\d+\])?)"
 
+# SPEF capacitance units in farads
+SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
+SPEF_HEADER = {"*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW",
+               "*DIVIDER", "*DELIMITER", "*BUS_DELIMITER", "*T_UNIT", "*R_UNIT", "*L_UNIT"}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+WIRE_MODEL = "cparasitic"
+
 
 def fail(message):
     sys.exit(f"write_cells: {message}")
@@ -60,6 +67,98 @@ def read_netlist(path):
     return instances, aliases
 
 
+def spef_name(name):
+    return re.sub(r"\\(.)", r"\1", name)
+
+
+def read_spef(path):
+    """Total capacitance of each net in farads, by its netlist name."""
+    farads_per_unit = None
+    names = {}
+    totals = {}
+    section = None
+    net = None
+
+    def bad(number, line, why):
+        fail(f"{path}:{number}: {why}: '{line.strip()[:60]}'")
+
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("//"):
+                continue
+            key = fields[0]
+
+            # Header and section starts
+            if key in SPEF_HEADER and net is None:
+                continue
+            if key == "*C_UNIT":
+                if len(fields) != 3 or not re.fullmatch(NUMBER, fields[1]) \
+                        or fields[2].upper() not in SPEF_UNITS:
+                    bad(number, line, "unknown capacitance unit")
+                farads_per_unit = float(fields[1]) * SPEF_UNITS[fields[2].upper()]
+                continue
+            if key in ("*NAME_MAP", "*PORTS") and net is None and len(fields) == 1:
+                section = key
+                continue
+
+            # Start of a net
+            if key == "*D_NET":
+                if net is not None:
+                    bad(number, line, "net starts before the last one ends")
+                if len(fields) != 3 or not re.fullmatch(NUMBER, fields[2]):
+                    bad(number, line, "cannot read the net's total capacitance")
+                if farads_per_unit is None:
+                    bad(number, line, "net comes before *C_UNIT")
+                name = names.get(fields[1], fields[1])
+                if name.startswith("*"):
+                    bad(number, line, "net is not in the name map")
+                name = spef_name(name)
+                if name in totals:
+                    bad(number, line, f"net {name} appears twice")
+                net = {"name": name, "total": float(fields[2]), "sum": 0.0}
+                section = None
+                continue
+
+            # Lines inside a net
+            if net is not None:
+                if key in ("*CONN", "*CAP", "*RES") and len(fields) == 1:
+                    section = key
+                elif key == "*END" and len(fields) == 1:
+                    # The writer rounds each value to six digits
+                    if abs(net["sum"] - net["total"]) > 1e-4 * abs(net["total"]) + 1e-12:
+                        bad(number, line, f"capacitors of {net['name']} add up to {net['sum']:g}, "
+                                          f"not its total {net['total']:g}")
+                    totals[net["name"]] = net["total"] * farads_per_unit
+                    net = None
+                    section = None
+                elif section == "*CONN" and key in ("*P", "*I") and len(fields) >= 3:
+                    pass
+                elif section == "*CAP" and fields[0].isdigit() and len(fields) in (3, 4) \
+                        and re.fullmatch(NUMBER, fields[-1]):
+                    net["sum"] += float(fields[-1])
+                elif section == "*RES" and fields[0].isdigit() and len(fields) == 4 \
+                        and re.fullmatch(NUMBER, fields[-1]):
+                    pass
+                else:
+                    bad(number, line, "cannot read this line of a net")
+                continue
+
+            # Name map and ports
+            if section == "*NAME_MAP" and re.fullmatch(r"\*\d+", key) and len(fields) == 2:
+                names[key] = fields[1]
+            elif section == "*PORTS" and len(fields) >= 2 and fields[1] in ("I", "O", "B"):
+                pass
+            else:
+                bad(number, line, "cannot read this line")
+
+    if net is not None:
+        fail(f"{path}: net {net['name']} has no *END")
+    if not totals:
+        fail(f"{path}: no nets")
+    return totals
+
+
 def resolve_aliases(aliases):
     parent = {}
 
@@ -100,13 +199,15 @@ def spice_name(net, names):
 
 
 def main():
-    if len(sys.argv) != 4:
-        fail("usage: write_cells.py ENCODER_V STDCELL_SPICE OUTPUT_SPICE")
-    source, library, output = sys.argv[1:]
+    if len(sys.argv) != 5:
+        fail("usage: write_cells.py ENCODER_V ENCODER_SPEF STDCELL_SPICE OUTPUT_SPICE")
+    source, parasitics, library, output = sys.argv[1:]
     orders = read_pin_orders(library)
     instances, aliases = read_netlist(source)
     root = resolve_aliases(aliases)
     print(f"write_cells: {len(instances)} cells read from {source}")
+    wires = read_spef(parasitics)
+    print(f"write_cells: {len(wires)} nets read from {parasitics}")
 
     # Merge aliased nets
     instances = [(cell, name, {pin: root(net) for pin, net in pins.items()})
@@ -150,17 +251,37 @@ def main():
     lines.append(f"Xdclk_buffer {' '.join(buffer_nodes[p] for p in orders[CLOCK_BUFFER])} "
                  f"{CLOCK_BUFFER}")
 
+    # Load each routed net with its wire capacitance
+    known = used | {name for pair in aliases for name in pair} | set(RTL_PORTS)
+    wire_farads = {}
+    for net, farads in wires.items():
+        if net not in known:
+            fail(f"net {net} of {parasitics} is not in {source}")
+        wire_farads[root(net)] = wire_farads.get(root(net), 0.0) + farads
+    missing = sorted(net for net in used if net not in CONSTANTS and net not in wire_farads)
+    if missing:
+        fail(f"{len(missing)} nets are missing from {parasitics}, first {missing[0]}")
+    lines.append("")
+    for net in sorted(wire_farads, key=lambda net: spice_name(net, names)):
+        node = spice_name(net, names)
+        if node in ("DVDD", "VSS"):
+            continue
+        lines.append(f"Xwire_{node} {node} VSS {WIRE_MODEL} c={wire_farads[net] * 1e15:.5g}f")
+    total = sum(wire_farads.values())
+    print(f"write_cells: {len(wire_farads)} nets carry {total * 1e12:.4f} pF of wire")
+
     flops = sum(cell.startswith("sg13g2_df") for cell, _, _ in instances)
     header = [
         "* Encoder on standard cells, as routed",
-        f"* Generated by synth/write_cells.py from {source}; do not edit.",
+        f"* Generated by synth/write_cells.py from {source} and {parasitics}; do not edit.",
         "",
         ".subckt encoder " + " ".join(PORTS[:18]),
         "+ " + " ".join(PORTS[18:]),
     ]
     with open(output, "w") as stream:
         stream.write("\n".join(header + lines + [".ends encoder", ""]))
-    print(f"write_cells: {len(lines)} instances ({flops} flops) written to {output}")
+    cells = sum(line.startswith("X") and not line.startswith("Xwire_") for line in lines)
+    print(f"write_cells: {cells} instances ({flops} flops) written to {output}")
 
 
 if __name__ == "__main__":
