@@ -1704,3 +1704,177 @@ because its slice 8 made no falling decision within the clock period at
 3 mV below its measured offset, which fits the comparator's lean described
 above. That
 run feeds only the stretch row, which gates nothing, and it stays listed.
+
+Power bench with the encoder's wires and test mode
+--------------------------------------------------
+
+The power bench now runs the converter for 40 clocks in normal mode and then
+40 clocks in test mode, with TEST raised through 50 ohm at 40.2 ns. Each
+mode is averaged over its last 32 clocks (8 to 40 ns and 48 to 80 ns), so
+the test clock gate, which opens on the third CLKD edge after TEST rises, is
+open for the whole test-mode average. The deck checks that TEST is low in the
+first window and high in the second, prints the power and its split
+(slices, clock buffer, bias, ladder, encoder) for each mode, and gives the
+worse mode as ``power_mw``. The clock buffer's PMOS devices, whose currents
+make its share, are listed once near the top of the deck.
+
+The encoder is the flow's routed netlist in the kit's pin order, and every
+routed net is now loaded with its total capacitance from the flow's SPEF
+(``cparasitic`` to VSS, as in the other decks). ``synth/write_cells.py``
+reads the ``*D_NET`` totals in the unit of ``*C_UNIT``, maps the names
+through ``*NAME_MAP`` and checks each total against the sum of its
+``*CAP`` lines. It stops on a line that it cannot read, on a net of the
+netlist that has no ``*D_NET``, and on a SPEF net that the netlist lacks.
+The routed encoder of this version carries 0.477 pF of wire on 225 nets.
+
+The deck runs at ``reltol=1e-3`` instead of the sign-off's 1e-4, because
+the 80 clocks at 1e-4 did not finish within the sign-off's 30-minute limit
+for a run. The pair below shows what that costs. Both runs are of the deck
+that ``signoff sim signoff/rollcheck.toml power --corner tt --samples 0``
+wrote for the encoder as it stood before the changes of the next section
+(extracted array, schematic bias and clock buffer, encoder as routed kit
+cells with wires), run again in ngspice with KLU and 20 ps steps at most,
+once with each reltol. CPU seconds are from ``/usr/bin/time`` while other
+jobs shared the machine.
+
+=================================== ============ ============ ============ ============
+Power at tt, mW, old tree and RTL   normal,      normal,      test,        test,
+                                    1e-4         1e-3         1e-4         1e-3
+=================================== ============ ============ ============ ============
+Slices                              6.444        6.447        6.429        6.431
+Clock buffer (upper estimate)       3.530        3.534        3.530        3.534
+Encoder (DVDD), with wires          3.304        3.310        4.372        4.385
+Ladder                              0.375        0.375        0.376        0.376
+Bias                                0.020        0.020        0.020        0.020
+Total                               13.673       13.685       14.727       14.745
+CPU seconds, both modes             3482         1724
+=================================== ============ ============ ============ ============
+
+The looser tolerance reads ``power_mw`` 0.019 mW (0.13%) high, well within
+1%, and takes half the CPU time, so the deck keeps ``reltol=1e-3``. The
+same run with the sign-off's Sparse solver at 1e-4 was stopped by the
+sign-off at 30 minutes. On a short deck of the routed encoder alone (24
+clocks, not kept), Sparse and KLU gave the same power in both modes to seven
+digits, and KLU took 267 s against 307 s.
+
+The wires add 0.14 mW to the old encoder in normal mode (3.17 mW without
+them), and test mode adds 1.07 mW more, so the old encoder missed the
+14 mW row in test mode.
+
+Two traps were met while the deck was written. An ngspice ``if`` that
+compares a loop variable with a word (``if $mode eq normal``) took the
+``else`` branch every time without an error, so both modes were averaged
+over the test-mode window. The windows are now picked by an index into
+lists. The SPEF writer rounds each capacitor to six digits, so a net's total
+and the sum of its capacitors differ by up to a few parts in a million, and
+the check first failed on a good file. It now allows 1e-4 of the total.
+
+Encoder power cut
+-----------------
+
+The routed encoder drew 3.17 mW at tt without wires in normal mode, and its
+clock tree was 14 ``sg13g2_buf_8``. Two changes were kept.
+
+* The eight leaf buffers of the CLKD tree are resized to ``sg13g2_buf_2``
+  after the tree is built (``flow/cts_leaves.tcl``, which the flow runs
+  after its clock tree step), and setup and hold are repaired again. The
+  tree builder offers no way to do this itself. It caps its clusters at the
+  Liberty's fanout of 8 whatever ``-sink_clustering_size`` asks, and it gives
+  every buffer the root cell. The root stays ``sg13g2_buf_8``. It now drives
+  smaller leaf inputs, so the capture flops' latency moves by less than
+  2 ps.
+* The decimation ring of 17 one-hot flops is replaced by a twisted ring of
+  9 flops with 17 states, whose feedback is the NOR of its two top bits. The
+  update and strobe of TOUT and TSTB are registered from the phase before
+  the one they mark. The gated domain therefore holds 16 flops instead of
+  22. The encoder's function and latency are unchanged, and so are
+  ``make rtl-test`` (29,186 checks, 0 failures) and
+  ``python3 -m rollcheck.logic`` (11,218 checks, 0 failures). The planted
+  fault ``tests/faults/test_gate_enable.patch`` still applies and gives
+  2,688 failures in the logic bench.
+
+The other attempts are in the table. Each ran the flow script on a copy of
+the project outside it, with the figures of ``flow/report.tcl``.
+
+=================================================== ========= ========= ============ ================================
+Attempt                                             Setup, ns Hold, ns  Tree         Outcome
+=================================================== ========= ========= ============ ================================
+Clusters of 16 in 60 um, or 30 in 100 um            0.028     0.050     14 buf_8     same tree, clusters stay at 8
+Root ``sg13g2_buf_16``, clusters of 64              0.023     0.022     14 buf_16    no fewer buffers
+Code stage of 4 flops, binary phase count (A)       -0.255    0.071     12 buf_8     phase decode too slow at slow
+A with registered flags, ``sg13g2_buf_2`` leaves    -0.330    0.073     12           code stage too slow at slow
+One-hot stage kept, binary count, ``buf_2`` leaves  -0.082    0.027     12           count's carry too slow at slow
+Twisted ring, every leaf ``sg13g2_buf_2``           0.024     -0.004    14           hold from test_mode
+Twisted ring, every leaf ``sg13g2_buf_4``           0.054     -0.013    14           hold from test_mode
+Twisted ring, gated leaves ``sg13g2_buf_4``         0.024     -0.008    14           hold from test_mode
+Twisted ring, gated leaves kept                     0.024     0.002     14           kept
+=================================================== ========= ========= ============ ================================
+
+In the code stage of attempt A, majority, one-hot and OR encoding share the
+third stage, which then holds the 4-bit code instead of 16 one-hot flops,
+and the fourth stage only delays it. In the last three rows the CLKD leaves
+are ``sg13g2_buf_2``.
+
+The hold failures are all on the path from ``test_sync[1]`` through one AND
+gate to a phase flop, at the fast corner and, with ``sg13g2_buf_4`` leaves,
+at the slow one, because the gated clock reaches the phase flops about
+0.2 ns after CLKD reaches ``test_sync``. The repair
+reports that it cannot meet its 50 ps margin there with any tree, and the
+kept tree meets hold by 2.2 ps only. Smaller gated leaves need that path
+fixed first, for example with a delay cell placed by hand.
+
+The flow figures of the kept encoder are from
+``signoff sim signoff/rollcheck.toml flow --corner tt --samples 0``
+(routed encoder, typical, slow and fast Liberty), which took 300 s and
+447 CPU seconds on two threads. Setup slack is 24 ps at slow, hold slack
+2.2 ps at fast and 19 ps at slow, and the router reports no violation. The
+bench now prints the tree's buffer count (``clock_buffers = 14``). The tree
+is a ``sg13g2_buf_8`` root with eight ``sg13g2_buf_2`` leaves on CLKD and a
+``sg13g2_buf_8`` root with four ``sg13g2_buf_8`` leaves behind the clock
+gate.
+
+================================= ============ ============ ============
+Latency to the capture flops, ps  slow         typical      fast
+================================= ============ ============ ============
+Earliest                          312.3        199.2        135.4
+Latest                            316.9        202.4        137.8
+================================= ============ ============ ============
+
+The power figures are from one run of
+``signoff sim signoff/rollcheck.toml power --corner tt --samples 0`` after
+``make build`` (extracted array, schematic bias and clock buffer, encoder as
+routed kit cells with wires, ``reltol=1e-3``), which took 1758 CPU seconds.
+The figures before are the 1e-3 column of the pair above.
+
+================================= ============ ============ ============ ============
+Power at tt, mW                   normal,      normal,      test,        test,
+                                  before       after        before       after
+================================= ============ ============ ============ ============
+Slices                            6.45         6.45         6.43         6.43
+Clock buffer (upper estimate)     3.53         3.54         3.53         3.53
+Encoder (DVDD), with wires        3.31         2.89         4.38         3.78
+Ladder                            0.38         0.38         0.38         0.38
+Bias                              0.02         0.02         0.02         0.02
+Total                             13.69        13.26        14.75        14.14
+================================= ============ ============ ============ ============
+
+The encoder falls by 0.42 mW in normal mode and 0.61 mW in test mode, but
+test mode still misses the 14 mW row by 0.14 mW, and the encoder stays over
+the plan's 2.5 mW in both modes. The gated registers and their tree of five
+``sg13g2_buf_8`` cost 0.89 mW in test mode. Both misses stand in
+``signoff/pending``.
+
+The latencies stay inside the window of the section on the rebuilt tree
+(at least 36 ps, at most 212 ps at fast and 356 ps at ss_cold), and
+``TREE_LATENCY`` holds them. The load on the ``clk`` pin is now 18.4 fF at
+typical, so the d_cosim wrapper loads CLKD with 22.1 fF, up from 20.1 fF.
+The clock testbench still loads CLKD with 35 fF and has not been changed
+here.
+
+One converter run at ss with the new latencies and load
+(``signoff sim signoff/rollcheck.toml converter --corner ss --samples 0``,
+extracted array, schematic bias and clock buffer, encoder RTL in d_cosim)
+gives a capture margin of 61.5 ps, against 64 ps in the last CI run, with
+ENOB 3.671, tone gain 1.009, a code error of at most 1 LSB, an aperture of
+34.3 ps, tap ripple of 1.44 mV and no test-mode mismatch in 7 kept codes.
+It took 935 CPU seconds. The converter was not rerun at tt, ss_cold or ff.

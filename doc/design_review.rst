@@ -6,7 +6,8 @@ no part in it and read only the specification and the plan. They worked
 concrete cases through it by reading and arithmetic. The first schematic
 landing was then read as a design review of its own, with its netlists,
 benches and waveforms, which added cases 11 to 14. A second reading of the
-plan added cases 15 to 17. Each finding below changed the plan, and no
+plan added cases 15 to 17, and the review of the drawn array, the model and
+the flow added case 18. Each finding below changed the plan, and no
 requirement was eased. The last column names the test or run that covers the
 case, or the open item in ``signoff/pending`` where that part is not built yet.
 
@@ -94,7 +95,8 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
        2,300 standard-cell transistors.
      - serious
      - CPU minutes of each bench run are recorded in the README, the power
-       run is 40 clocks, and one deck characterises the 15 slices of a die.
+       run is 40 clocks in each mode, and one deck characterises the 15
+       slices of a die.
      - CPU table in the README; CI run time
    * - 10
      - TSTB toggled on the same edge as TOUT, so a tester that strobes on TSTB
@@ -179,3 +181,14 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
      - The captured code is registered a second time before the majority
        stage, which adds one clock of latency.
      - ``rtl/encoder.sv`` resolve stage; ``rtl/encoder_tb.sv``
+   * - 18
+     - The power row was met on an encoder netlist without its wire
+       capacitance and in normal mode only, so the test clock gate stayed
+       shut, and at a looser reltol than the sign-off's.
+     - serious
+     - The power bench loads every routed net with its capacitance from the
+       flow's SPEF, runs 40 clocks in normal mode and 40 in test mode, and
+       gives the worse mode with the split of each. Its reltol of 1e-3 is
+       compared with 1e-4 in the design notes.
+     - row ``power``; ``tests/test_write_cells.py``; open items
+       ``rollcheck:spec:power`` and ``budget_encoder_power``

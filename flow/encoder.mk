@@ -29,14 +29,19 @@ export PLACE_DENSITY = 0.6
 # ungated registers to match the test-clock gate's branch, which moved the
 # capture flops' clock 0.72 ns behind CLKD at the slow corner and into the
 # thermometer's change window.
-# The tree has no dummy loads, because they switch on every clock. Its
-# buffers are sg13g2_buf_8, since for so few sinks every tree buffer takes
-# the root cell, and sg13g2_buf_4 throughout put the capture flops about
-# 80 ps later at slow, past the hold bound at ss_cold.
+# The tree has no dummy loads, because they switch on every clock. Its root
+# is sg13g2_buf_8, since for so few sinks every tree buffer takes the root
+# cell, and sg13g2_buf_4 throughout put the capture flops about 80 ps later
+# at slow, past the hold bound at ss_cold.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
     -sink_clustering_size 8 -sink_clustering_max_diameter 50 \
     -buf_list {sg13g2_buf_2 sg13g2_buf_4} -root_buf sg13g2_buf_8 \
     -delay_buffer_derate 0 -no_insertion_delay -dont_use_dummy_load
+
+# Smaller leaves on the CLKD tree
+# The builder's own size options leave every buffer at the root cell, so the
+# leaves are resized after it and the timing repaired again.
+export POST_CTS_TCL = $(FLOW_DIR)cts_leaves.tcl
 
 # Repair margins
 export HOLD_SLACK_MARGIN = 0.05

@@ -22,6 +22,7 @@ if { [llength $tree] == 0 } {
     error "report: the routed block has no clock buffers"
 }
 puts stderr "report: [llength $tree] clock buffers in the tree"
+puts "clock_buffers = [llength $tree]"
 
 # Print the worst slack at each timed corner
 set setup_worst 1e9

@@ -24,10 +24,10 @@ HOLD = 100e-12
 # fast Liberty. The kit has no Liberty at ss_cold, so that corner takes the
 # typical earliest branch for setup and the slow latest one for hold.
 TREE_LATENCY = {
-    "tt": (197.6e-12, 201.5e-12),
-    "ss": (310.4e-12, 315.9e-12),
-    "ss_cold": (197.6e-12, 315.9e-12),
-    "ff": (133.7e-12, 136.7e-12),
+    "tt": (199.2e-12, 202.4e-12),
+    "ss": (312.3e-12, 316.9e-12),
+    "ss_cold": (199.2e-12, 316.9e-12),
+    "ff": (135.4e-12, 137.8e-12),
 }
 
 RECORD = 64

@@ -16,8 +16,9 @@ module encoder (
     localparam int DECIMATION = 17;
     localparam int STROBE_DELAY = 8;
 
-    // Ring idles here so that its token reaches bit 0 as sample k0 reaches dout
-    localparam logic [DECIMATION-1:0] RING_IDLE = 1 << (DECIMATION - (LATENCY - 1));
+    // Phase ring idles here so that it reaches phase 0 as sample k0 reaches dout
+    localparam int PHASE_IDLE = DECIMATION - (LATENCY - 1);
+    localparam int PHASE_BITS = (DECIMATION + 1) / 2;
 
     logic [1:0]            reset_sync;
     logic                  reset_n;
@@ -33,7 +34,29 @@ module encoder (
     logic [15:0]           onehot_next;
     logic [15:0]           onehot;
     logic [3:0]            code_next;
-    logic [DECIMATION-1:0] ring;
+    logic [PHASE_BITS-1:0] phase;
+    logic                  update;
+    logic                  strobe;
+
+    // Phase in a twisted ring of PHASE_BITS flops
+    // A run of ones grows from bit 0 and then drains from it. Feeding back the
+    // NOR of the two top bits skips one of the 2 * PHASE_BITS states, which
+    // leaves the 17 that the decimation needs, and each phase is told by two
+    // adjacent bits.
+    function automatic logic [PHASE_BITS-1:0] phase_code(int position);
+        logic [PHASE_BITS-1:0] ones = '1;
+        if (position < PHASE_BITS)
+            return ones >> (PHASE_BITS - position);
+        return ones << (position - PHASE_BITS + 1);
+    endfunction
+
+    function automatic logic phase_is(logic [PHASE_BITS-1:0] code, int position);
+        if (position == 0)
+            return !code[0] && !code[PHASE_BITS-1];
+        if (position < PHASE_BITS)
+            return code[position-1] && !code[position];
+        return !code[position-PHASE_BITS] && code[position-PHASE_BITS+1];
+    endfunction
 
     // Release reset on a clock edge
     always_ff @(posedge clk or negedge rst_n)
@@ -93,9 +116,10 @@ module encoder (
             dout <= code_next;
 
     // Gate the test registers' clock in normal mode
-    // The ring rests at its idle value there and tout and tstb hold, so their
-    // 22 flops need no edges. The gate stays open for one edge after test mode
-    // ends, on which the ring reloads its idle value as it did ungated.
+    // The phase ring rests at its idle value there and tout and tstb hold, so
+    // their 16 flops need no edges. The gate stays open for one edge after
+    // test mode ends, on which the ring reloads its idle value as it did
+    // ungated.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)
             test_mode_last <= 1'b0;
@@ -108,14 +132,23 @@ module encoder (
         .gated_clock(test_clk)
     );
 
-    // Rotate the decimation ring in test mode
+    // Step the decimation phase in test mode
+    // The update and strobe flags are registered from the phase before the
+    // one they mark, so that tout and tstb see a flop output.
     always_ff @(posedge test_clk or negedge reset_n)
-        if (!reset_n)
-            ring <= RING_IDLE;
-        else if (!test_mode)
-            ring <= RING_IDLE;
-        else
-            ring <= {ring[DECIMATION-2:0], ring[DECIMATION-1]};
+        if (!reset_n) begin
+            phase <= phase_code(PHASE_IDLE);
+            update <= 1'b0;
+            strobe <= 1'b0;
+        end else if (!test_mode) begin
+            phase <= phase_code(PHASE_IDLE);
+            update <= 1'b0;
+            strobe <= 1'b0;
+        end else begin
+            phase <= {phase[PHASE_BITS-2:0], !(phase[PHASE_BITS-1] || phase[PHASE_BITS-2])};
+            update <= phase_is(phase, DECIMATION - 1);
+            strobe <= phase_is(phase, STROBE_DELAY - 1);
+        end
 
     // Load tout with the code that dout takes on the same edge, so tout equals
     // dout right after each update. A fall of test idles the ring and drops a
@@ -125,9 +158,9 @@ module encoder (
             tout <= '0;
             tstb <= 1'b0;
         end else begin
-            if (ring[0])
+            if (update)
                 tout <= code_next;
-            if (ring[STROBE_DELAY])
+            if (strobe)
                 tstb <= ~tstb;
         end
 

@@ -1,0 +1,36 @@
+# Encoder clock tree leaves
+# The stock tree builder gives every buffer the root cell. A leaf of the CLKD
+# tree drives at most 8 flop clocks and its short route, which sg13g2_buf_2
+# does within the capture window, and the root then sees the smaller leaf
+# inputs. The gated tree keeps its leaves, because smaller ones put the test
+# clock later and the hold check from test_mode into the phase flops then
+# failed at the fast corner.
+set leaf_nets *_leaf_clk
+set leaf_cell sg13g2_buf_2
+
+# Resize every buffer that drives a leaf net
+set resized 0
+foreach inst [[ord::get_db_block] getInsts] {
+    if { ![string match clkbuf_* [$inst getName]] } {
+        continue
+    }
+    foreach iterm [$inst getITerms] {
+        if { [$iterm isOutputSignal] && [$iterm getNet] != "NULL"
+             && [string match $leaf_nets [[$iterm getNet] getName]] } {
+            replace_cell [$inst getName] $leaf_cell
+            incr resized
+        }
+    }
+}
+if { $resized == 0 } {
+    error "cts_leaves: the tree has no leaf buffers"
+}
+puts "cts_leaves: $resized leaf buffers resized to $leaf_cell"
+
+# Repair setup and hold again
+# The stock step repaired the tree before this script runs, and the smaller
+# leaves move every clock pin.
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

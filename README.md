@@ -54,7 +54,7 @@ in `signoff/pending`.
 | Capture margin with the routed clock tree (converter) | at least 0 ps | 189 | 64 | 96 | 260 | extracted array |
 | Tap 8 ripple with the Nyquist tone (converter) | at most 2 mV | 1.77 | 1.44 | 1.16 | 2.25 | extracted array, missed at ff |
 | Missing codes on a slow ramp (ramp) | 0 | 0 | | | | extracted array |
-| Power, encoder as routed kit cells (power) | at most 14 mW | 13.52 | | | | extracted array |
+| Power, worse of normal and test mode, encoder as routed kit cells with wires (power) | at most 14 mW | 14.14 | | | | extracted array, missed |
 | Decision time at 5 mV, taps 1, 8 and 15 (array decision) | at most 350 ps | | 337.3 | 359.0 | | extracted array, missed at ss_cold |
 | Decision time at 5 mV (decision) | at most 350 ps | | 334.1 | 344.3 | | slice schematic |
 | Offset sigma at taps 1, 8 and 15, 30 samples (offset) | at most 4 mV | 2.84, 3.41, 3.24 | 3.06, 3.41, 3.42 | 2.98, 3.29, 3.21 | 2.96, 3.35, 3.31 | schematic |
@@ -65,13 +65,33 @@ in `signoff/pending`.
 | Model ENOB against the transistors' (agreement) | at most 0.25 bit | 0.09 | | | | model and extracted array |
 | Worst model ENOB over 2048-point records, five dies, stretch (model) | at least 3.7 bit | 3.35 | 3.35 | 3.58 | 3.42 | model, missed |
 | Logic bench failures (logic) | 0 | 0 | | | | model and encoder RTL |
-| Setup and hold slack at slow and fast, 5% derate, route violations (flow) | at least 0 ns, 0 | 0.028, 0.050, 0 | | | | routed encoder |
+| Setup and hold slack at slow and fast, 5% derate, route violations (flow) | at least 0 ns, 0 | 0.024, 0.002, 0 | | | | routed encoder |
 | DRC errors and LVS of the drawn array (`signoff/array.toml`) | 0, match | 0, match | | | | layout |
 
 The stretch figures are the worst of the dies that ran, because die 2 at
 ss_cold stopped in its characterisation (see `signoff/pending`). The clock,
 bias, tail headroom, pair saturation and input load rows are in the
 datasheet, and all are met.
+
+The power and flow rows are not from that CI run. They come from single
+runs of `signoff sim signoff/rollcheck.toml power --corner tt --samples 0`
+and `signoff sim signoff/rollcheck.toml flow --corner tt --samples 0` after
+the encoder's tree and decimation ring were changed (see the design notes,
+encoder power cut). The power bench runs 40 clocks of the Nyquist tone in
+normal mode and then 40 in test mode, each net of the routed encoder loaded
+with its capacitance from the flow's SPEF, and gives the worse mode. Normal
+mode drew 13.26 mW (slices 6.45, clock buffer 3.54, bias 0.02, ladder 0.38,
+encoder 2.89) and test mode 14.14 mW (slices 6.43, clock buffer 3.53, bias
+0.02, ladder 0.38, encoder 3.78), so the row is missed in test mode. The
+bench runs at `reltol=1e-3` with KLU, not at the sign-off's 1e-4, because
+the 1e-4 run did not finish within the sign-off's 30 minutes. On the same
+deck and netlist, 1e-3 read `power_mw` 0.13% higher than 1e-4 (design
+notes, power bench with the encoder's wires and test mode). One converter
+run at ss with the new tree
+(`signoff sim signoff/rollcheck.toml converter --corner ss --samples 0`)
+gave a capture margin of 61.5 ps, and the other converter figures at ss as
+in the table. The converter has not been rerun at tt, ss_cold and ff with
+the new tree.
 
 ## Commands
 
@@ -193,8 +213,8 @@ copy gave 2,688 failures.
 | `xschem/` | Leaf cells (ladder, bias, preamp, comparator, srlatch, clkbuf), each drawn as its circuit with wires |
 | `spice/` | Hand-written upper levels (slice, array, rollcheck), the array with its drawn clock spine as resistors for the clock bench, and the encoder's d_cosim wrapper |
 | `rtl/` | Encoder and its own testbench, the converter model with its run harness, and the logic testbench around the model |
-| `synth/` | Yosys script and the script that puts the routed encoder netlist in the kit's pin order |
-| `flow/` | The encoder's stock OpenROAD flow: its configuration, constraints, report script and the script that runs it |
+| `synth/` | Yosys script and the script that puts the routed encoder netlist in the kit's pin order and loads each net with its wire capacitance from the flow's SPEF |
+| `flow/` | The encoder's stock OpenROAD flow: its configuration, constraints, the script that resizes the clock tree's leaves, the report script and the script that runs it |
 | `benches/` | ngspice decks and their post scripts |
 | `rollcheck/` | ENOB, reorder of the test-mode capture, aperture fit, the benches' waveform analysis, and the model and agreement command benches with the slice characterisation |
 | `layout/` | Magic script of the slice array, the GDS post-step for rppd, the script that reduces the extraction, the wiring report, the picture script and the rule scripts in `layout/rules/` |
@@ -230,3 +250,8 @@ on one core) and the reruns of the planted faults come on top.
 | decision | 2 | 5 | 10 |
 | logic (Icarus, encoder in the model) | 1 | 10 | 10 |
 | noise | 4 | 1 or less | 2 |
+
+The power bench has since grown to 40 clocks in each mode, and one run of it
+at tt took 1758 CPU seconds (29.3 minutes). It is now the longest run, close
+to the sign-off's 30-minute limit for a run, and past the 25 minutes that
+keep the CI run within its aim.
