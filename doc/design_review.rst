@@ -8,7 +8,8 @@ landing was then read as a design review of its own, with its netlists,
 benches and waveforms, which added cases 11 to 14. The landing with the
 drawn array, the model and the flow was read the same way, with a short
 probe run of held inputs on the slice schematic, which added cases 15 to 19.
-A second reading of the plan added cases 20 to 22. Each finding below changed the plan, and no
+A second reading of the plan added cases 20 to 22. Each finding below
+changed the plan, and no
 requirement was eased. The last column names the test or run that covers the
 case, or the open item in ``signoff/pending`` where that part is not built yet.
 
@@ -96,7 +97,8 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
        2,300 standard-cell transistors.
      - serious
      - CPU minutes of each bench run are recorded in the README, the power
-       run is 40 clocks, and one deck characterises the 15 slices of a die.
+       run is 40 clocks in each mode, and one deck characterises the 15
+       slices of a die.
      - CPU table in the README; CI run time
    * - 10
      - TSTB toggled on the same edge as TOUT, so a tester that strobes on TSTB
