@@ -20,8 +20,11 @@ xref refp refps refn refns bench_reference
 * Bias, clock buffer and array
 xbias avdd vbn 0 bias
 xclock clk clka clkd avdd_clock 0 clkbuf
-xarray vin refp refps refn refns clka vbn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+xarray vin refp refps refn refns clka_pin vbn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + avdd 0 array_spine
+
+* Array clock pin on its own 0 V source, for the charge of the CLKA load
+vclka clka clka_pin 0
 
 * Encoder clock load and its route
 * The routed tree's root input and route (16.4 fF at typical, flow testbench)
@@ -49,7 +52,7 @@ xload_t15 t15 0 cparasitic c=3f
 .save v(xarray.clk1) v(xarray.clk2) v(xarray.clk3) v(xarray.clk4) v(xarray.clk5)
 + v(xarray.clk6) v(xarray.clk7) v(xarray.clk8) v(xarray.clk9) v(xarray.clk10)
 + v(xarray.clk11) v(xarray.clk12) v(xarray.clk13) v(xarray.clk14) v(xarray.clk15)
-+ v(clk) v(clkd) i(vclock)
++ v(clk) v(clkd) v(clka) i(vclock) i(vclka)
 .tran 1p 6.3n
 
 * CLKA rise at each slice clock pin in the fifth cycle
@@ -178,4 +181,18 @@ xload_t15 t15 0 cparasitic c=3f
 * Clock buffer supply over three whole cycles
 .meas tran clock_supply avg i(vclock) from=3.2n to=6.2n
 .meas tran clock_ua param='-1e6*clock_supply'
+
+* CLKA load from the charge that the array's clock pin takes on one rise
+* CLK rises at 4.2 ns and falls at 4.7 ns, so the window holds one whole
+* CLKA rise while CLKA settles within half a period of each CLK edge. The
+* load measure fails on a zero divisor when CLKA is not settled low at the
+* start and high at the end.
+.meas tran clka_charge integ i(vclka) from=4.2n to=4.7n
+.meas tran clka_window_start find v(clka) at=4.2n
+.meas tran clka_window_end find v(clka) at=4.7n
+.meas tran clka_load_ff param='1e15*clka_charge/vdd
++ /((clka_window_start < 0.02*vdd) && (clka_window_end > 0.98*vdd))'
+
+* Buffer supply charge per cycle over the CLKA load's charge
+.meas tran charge_ratio param='-clock_supply*1n/(1e-15*clka_load_ff*vdd)'
 .end

@@ -1704,3 +1704,151 @@ because its slice 8 made no falling decision within the clock period at
 3 mV below its measured offset, which fits the comparator's lean described
 above. That
 run feeds only the stretch row, which gates nothing, and it stays listed.
+
+Clock buffer against its measured load
+--------------------------------------
+
+The clock testbench now measures the load on CLKA and weighs the buffer's
+charge against it. The array's clock pin sits behind its own 0 V source
+(``vclka``), and the testbench integrates that source's current from 4.2 to
+4.7 ns, a window that holds one whole CLKA rise. That charge over the supply
+is printed as ``clka_load_ff``. It takes in the drawn wire, the gates of the
+15 clocked tails and 30 reset PMOS, and the coupling of those gates to the
+comparator nodes as they switch. The measure fails when CLKA is not settled
+low at 4.2 ns and high at 4.7 ns, because the window would then cut an edge.
+``charge_ratio`` is the buffer's supply charge per cycle, the CLKD path
+included, over the charge of one CLKA rise. The row ``clock_charge`` holds it
+to at most 2 at tt, and it is missed. The tests in
+``tests/test_clock_charge.py`` run these measures on a switched 500 fF load.
+
+Load on the spine copy and on the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The testbench measures the load on ``spice/array_spine.spice``, whose slices
+are schematics. To check it once against the extraction, a copy of the
+testbench deck was run at tt with ``build/extracted/array_reduced.spice`` in
+place of the spine copy. The spine copy reads the load 15% heavy. Its
+schematic devices carry the kit's pre-layout estimate of their own wiring
+(``pre_layout=1``, a longer gate overlap and a fringe capacitance), and its
+slices carry the whole 171 fF of drawn CLKA wire as well. With
+``pre_layout=0`` on the three clocked devices of each comparator, the spine
+copy reads 421 fF. Tying every coupling capacitor of CLKA in the extraction
+to ground moves its load by 9 fF only, so the coupling to switching nodes
+adds little.
+
+============================================== ============ ============ ============
+Copy of the clock testbench at tt              CLKA load,   Buffer       charge_ratio
+                                               fF           current, uA
+============================================== ============ ============ ============
+Spine copy, former chain                       528          2682         4.23
+Spine copy, resized chain                      528          2512         3.96
+Extracted array, former chain                  460          2598         4.71
+Extracted array, resized chain                 460          2428         4.40
+Extracted array, couplings grounded, former    451          2588         4.78
+Spine copy, ``pre_layout=0`` on CLKA, former   421          2546         5.04
+============================================== ============ ============ ============
+
+Because the spine copy reads the load heavy, its edge and skew figures err on
+the safe side, while its charge ratio reads about 10% low against the
+extraction.
+
+Why the ratio stays near 4
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The former chain drew 2.68 mA at tt, 4.23 times the charge of a CLKA rise.
+The 40 ps edge row at ss sets the last two stages, which draw most of it.
+With the former stages ahead of it, a 290 um MP4 gave a 37.8 ps edge at ss
+and a 200 um MP4 gave 44.4 ps, so MP4 must be about 260 um wide or more.
+In the resized chain, stage 4 draws 1.49 times the CLKA charge at tt, since
+it also charges its own drains, and stage 3 another 1.26 times to charge the
+gate of MP4. These two stages take 2.75 times the CLKA charge before stage 1,
+stage 2 and the CLKD path draw anything.
+
+Three smaller chains were run on a copy of the testbench deck with each
+stage on its own 0 V supply source (spine copy, schematic). Each misses the
+edge row at ss, and even the chain with a 140 um MP4 stays above a ratio of 3.
+
+========================================= ======== =========== ========= ========== ========
+Chain, P/N um of stages 1 to 4            Edge at  CLKA high,  Current   Stages 3   charge
+                                          ss, ps   low at ss,  at tt,    and 4 at   ratio
+                                                   ps          uA        tt, uA     at tt
+========================================= ======== =========== ========= ========== ========
+Taper of four: 4/2, 14/6, 25/50, 265/30   48.0     700, 300    1965      646, 904   3.19
+200 um MP4: 45/9, 52/38, 76/120, 200/30   44.4     523, 477    2416      636, 871   3.81
+140 um MP4: 45/9, 52/38, 40/60, 140/24    55.9     541, 459    1951      425, 812   3.08
+========================================= ======== =========== ========= ========== ========
+
+The taper of four also breaks the duty cycle, because its small third stage
+raises STAGE3 slowly and CLKA falls late (633 ps high and 367 ps low at tt).
+With the 140 um MP4, stages 3 and 4 alone take 1.95 times the CLKA charge, so
+a ratio of 2 needs a final stage smaller still, with an edge well past
+56 ps at ss. Meeting the ratio and the 1.5 mW budget of the clock buffer and
+spine therefore needs a lighter CLKA load or a slower edge row, and both
+stay open.
+
+Resized chain
+~~~~~~~~~~~~~
+
+The kept change trims what the rows leave free, and every PMOS keeps its
+name (MP1 to MP8). The sizes were searched on a copy of the deck with the
+array as 15 lumped capacitors, which reads the edge about 1 ps fast, and
+every figure in this section comes from the full deck.
+
+* MN3 and MP3 were cut from 120 and 76 um to 102 and 65 um, until the CLKA
+  edge at ss reached 38.5 ps.
+* Stage 1 was cut from 45/9 to 32/6 um. Its weak MN1 now delays the CLKA rise
+  a little more, which evens the duty cycle that the smaller stage 3 had
+  lengthened.
+* The CLKD path was sized for the 35 fF that it drives now (MP7/MN7 2/1 um
+  and MP8/MN8 4/2 um, from 5/2.5 and 16/8 um), and its delay pairs were
+  lengthened from 0.29 um to 0.35 and 0.36 um to keep CLKD as far after
+  CLKA as before.
+
+The CLKD figures in the sections above were taken with 226 fF on CLKD. With
+the present 35 fF, CLKD rose 642, 720, 675 and 595 ps after CLKA at tt, ss,
+ss_cold and ff before this change, and those are the figures that the
+resized chain holds to within 10 ps.
+
+The figures below are from the schematic slices on the spine copy. The
+clock rows, the current, the load and the ratio of the resized chain come
+from ``signoff sim signoff/rollcheck.toml clock --corner C --samples 0``.
+The former chain's rows come from the same command run before the change,
+and its load and ratio from the copy of the deck with each stage on its own
+source, which matches the sign-off deck for the resized chain to the last
+digit shown. The CLKA rise after CLK is ``rise8`` less ``clk_rise``.
+
+================================ ============= ============= ============= =============
+Figure, before and after         tt            ss            ss_cold       ff
+================================ ============= ============= ============= =============
+Buffer supply current, uA        2682, 2512    2340, 2191    2363, 2211    3059, 2866
+CLKA load, fF                    528, 528      505, 503      509, 507      539, 539
+charge_ratio                     4.23, 3.96    4.29, 4.04    4.30, 4.04    4.30, 4.03
+Edge at the slices, ps           26.0, 26.5    37.8, 38.5    31.4, 31.9    18.6, 19.0
+Skew at the slices, ps           1.59, 1.59    2.11, 2.11    1.16, 1.16    1.24, 1.24
+CLKA high, ps                    523, 518      533, 525      531, 525      515, 511
+CLKA low, ps                     477, 482      466, 475      469, 475      485, 489
+CLKA rise after CLK, ps          120, 135      183, 207      181, 202      85, 95
+CLKD rise after CLKA, ps         642, 636      720, 721      675, 665      595, 588
+CLKD rise after CLK, ps          762, 771      903, 928      856, 867      680, 683
+================================ ============= ============= ============= =============
+
+================================ ============= =============
+Supply current at tt, uA         before        after
+================================ ============= =============
+Stage 1 (drives STAGE1)          251           240
+Stage 2                          485           425
+Stage 3 (drives the MP4 gate)    826           798
+Stage 4 (drives CLKA)            948           945
+CLKD path                        172           105
+================================ ============= =============
+
+Every clock row is met at every corner. The buffer saves 170 uA at tt
+(0.20 mW), and it draws 3.01 mW at 1.2 V against the 1.5 mW budget of the
+clock buffer and spine. CLKD now rises 928 ps after CLK at ss, which leaves
+72 ps before the next CLK edge. The power testbench was not run with the
+resized chain.
+
+The resized chain was also run at the crossing corners
+(``signoff sim crossings/crossings.toml clock --corner C --samples 0``), where
+it meets every clock row, and the figures are in the crossing corners
+document.
