@@ -116,34 +116,34 @@ Figures that miss a row of the sign-off are marked with "(missed)".
      - 1.33
    * - clkbuf (clock)
      - edge at the slices, ps (at most 40)
-     - 31.9
-     - 29.5
-     - 37.1
-     - 19.6
+     - 31.4
+     - 28.7
+     - 36.4
+     - 19.2
    * - clkbuf (clock)
      - CLKA high and low, ps (at least 450)
-     - 525, 475
-     - 513, 487
-     - 523, 477
-     - 511, 489
+     - 531, 469
+     - 521, 479
+     - 532, 468
+     - 515, 485
    * - clkbuf (clock)
      - CLKD after CLKA, ps (at least 600 when slow, at most 900 when fast)
-     - 665
-     - 663
-     - 713
-     - 592
+     - 675
+     - 667
+     - 717
+     - 597
    * - clkbuf (clock)
      - CLKD after CLK, ps (inside the 1000 ps period)
-     - 867
-     - 803
-     - 919
-     - 687
+     - 856
+     - 791
+     - 900
+     - 682
    * - clkbuf (clock)
      - buffer current, uA, and charge ratio (at most 2 at tt)
-     - 2211, 4.04
-     - 2332, 4.13
-     - 2144, 4.23
-     - 2923, 3.86
+     - 2363, 4.29
+     - 2489, 4.40
+     - 2293, 4.50
+     - 3116, 4.12
    * - ladder and slices (offset)
      - offset at taps 1, 8 and 15, mV, nominal
      - 0.88, 0.88, 0.88
@@ -169,6 +169,6 @@ pair at tap 15 now stays in saturation at every crossing, and the input load
 stays under 1.0 pF, so the fast and hot rows of the sign-off are met.
 
 The clock buffer meets every clock row at the crossings, with its slowest
-edge (37.1 ps) and its latest CLKD (919 ps after CLK) at slow_fast_passives.
-Its charge over a CLKA rise stays near 4 at every crossing, as it does at
-tt, where the ``clock_charge`` row (at most 2) is open.
+edge (36.4 ps) and its latest CLKD (900 ps after CLK) at slow_fast_passives.
+Its charge over a CLKA rise is 4.1 to 4.5 times the CLKA charge at every
+crossing, as at tt, where the ``clock_charge`` row (at most 2) is open.

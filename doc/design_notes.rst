@@ -1741,9 +1741,9 @@ Copy of the clock testbench at tt              CLKA load,   Buffer       charge_
                                                fF           current, uA
 ============================================== ============ ============ ============
 Spine copy, former chain                       528          2682         4.23
-Spine copy, resized chain                      528          2512         3.96
+Spine copy, trimmed chain (not kept)           528          2512         3.96
 Extracted array, former chain                  460          2598         4.71
-Extracted array, resized chain                 460          2428         4.40
+Extracted array, trimmed chain (not kept)      460          2428         4.40
 Extracted array, couplings grounded, former    451          2588         4.78
 Spine copy, ``pre_layout=0`` on CLKA, former   421          2546         5.04
 ============================================== ============ ============ ============
@@ -1759,10 +1759,10 @@ The former chain drew 2.68 mA at tt, 4.23 times the charge of a CLKA rise.
 The 40 ps edge row at ss sets the last two stages, which draw most of it.
 With the former stages ahead of it, a 290 um MP4 gave a 37.8 ps edge at ss
 and a 200 um MP4 gave 44.4 ps, so MP4 must be about 260 um wide or more.
-In the resized chain, stage 4 draws 1.49 times the CLKA charge at tt, since
-it also charges its own drains, and stage 3 another 1.26 times to charge the
-gate of MP4. These two stages take 2.75 times the CLKA charge before stage 1,
-stage 2 and the CLKD path draw anything.
+Stage 4 draws 1.50 times the CLKA charge at tt, since it also charges its
+own drains, and stage 3 another 1.30 times to charge the gate of MP4. These
+two stages take 2.80 times the CLKA charge before stage 1, stage 2 and the
+CLKD path draw anything.
 
 Three smaller chains were run on a copy of the testbench deck with each
 stage on its own 0 V supply source (spine copy, schematic). Each misses the
@@ -1786,43 +1786,29 @@ a ratio of 2 needs a final stage smaller still, with an edge well past
 spine therefore needs a lighter CLKA load or a slower edge row, and both
 stay open.
 
-Resized chain
-~~~~~~~~~~~~~
 
-The kept change trims what the rows leave free, and every PMOS keeps its
-name (MP1 to MP8). The sizes were searched on a copy of the deck with the
-array as 15 lumped capacitors, which reads the edge about 1 ps fast, and
-every figure in this section comes from the full deck.
+Trimmed chain tried and not kept
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-* MN3 and MP3 were cut from 120 and 76 um to 102 and 65 um, until the CLKA
-  edge at ss reached 38.5 ps.
-* Stage 1 was cut from 45/9 to 32/6 um. Its weak MN1 now delays the CLKA rise
-  a little more, which evens the duty cycle that the smaller stage 3 had
-  lengthened.
-* The CLKD path was sized for the 35 fF that it drives now (MP7/MN7 2/1 um
-  and MP8/MN8 4/2 um, from 5/2.5 and 16/8 um), and its delay pairs were
-  lengthened from 0.29 um to 0.35 and 0.36 um to keep CLKD as far after
-  CLKA as before.
-
-The CLKD figures in the sections above were taken with 226 fF on CLKD. With
-the present 35 fF, CLKD rose 642, 720, 675 and 595 ps after CLKA at tt, ss,
-ss_cold and ff before this change, and those are the figures that the
-resized chain holds to within 10 ps.
-
-The figures below are from the schematic slices on the spine copy. The
-clock rows, the current, the load and the ratio of the resized chain come
-from ``signoff sim signoff/rollcheck.toml clock --corner C --samples 0``.
-The former chain's rows come from the same command run before the change,
-and its load and ratio from the copy of the deck with each stage on its own
-source, which matches the sign-off deck for the resized chain to the last
-digit shown. The CLKA rise after CLK is ``rise8`` less ``clk_rise``.
+A trim of what the clock rows leave free met every clock row at every corner
+and saved 170 uA at tt, but it broke the capture margin of the converter at
+ss_cold, so the chain keeps its former sizes. The trim cut MN3 and MP3 to
+102 and 65 um, cut stage 1 to 32/6 um, sized the CLKD path for the 35 fF
+that it drives now (MP7/MN7 2/1 um and MP8/MN8 4/2 um), and lengthened the
+CLKD delay pairs to 0.35 and 0.36 um to hold CLKD after CLKA. The sizes were
+searched on a copy of the deck with the array as 15 lumped capacitors, which
+reads the edge about 1 ps fast, and the figures below come from the full
+deck. The clock figures are from
+``signoff sim signoff/rollcheck.toml clock --corner C --samples 0``
+(schematic slices on the spine copy), and the former chain's load and ratio
+from the copy of that deck with each stage on its own source.
 
 ================================ ============= ============= ============= =============
-Figure, before and after         tt            ss            ss_cold       ff
+Figure, former and trimmed       tt            ss            ss_cold       ff
 ================================ ============= ============= ============= =============
 Buffer supply current, uA        2682, 2512    2340, 2191    2363, 2211    3059, 2866
 CLKA load, fF                    528, 528      505, 503      509, 507      539, 539
-charge_ratio                     4.23, 3.96    4.29, 4.04    4.30, 4.04    4.30, 4.03
+charge_ratio                     4.23, 3.96    4.29, 4.04    4.29, 4.04    4.30, 4.03
 Edge at the slices, ps           26.0, 26.5    37.8, 38.5    31.4, 31.9    18.6, 19.0
 Skew at the slices, ps           1.59, 1.59    2.11, 2.11    1.16, 1.16    1.24, 1.24
 CLKA high, ps                    523, 518      533, 525      531, 525      515, 511
@@ -1833,7 +1819,7 @@ CLKD rise after CLK, ps          762, 771      903, 928      856, 867      680, 
 ================================ ============= ============= ============= =============
 
 ================================ ============= =============
-Supply current at tt, uA         before        after
+Supply current at tt, uA         former        trimmed
 ================================ ============= =============
 Stage 1 (drives STAGE1)          251           240
 Stage 2                          485           425
@@ -1842,13 +1828,56 @@ Stage 4 (drives CLKA)            948           945
 CLKD path                        172           105
 ================================ ============= =============
 
-Every clock row is met at every corner. The buffer saves 170 uA at tt
-(0.20 mW), and it draws 3.01 mW at 1.2 V against the 1.5 mW budget of the
-clock buffer and spine. CLKD now rises 928 ps after CLK at ss, which leaves
-72 ps before the next CLK edge. The power testbench was not run with the
-resized chain.
+The CLKD figures in the earlier sections were taken with 226 fF on CLKD.
+With the present 35 fF, CLKD rises 642, 720, 675 and 595 ps after CLKA at
+tt, ss, ss_cold and ff, and the trim held those within 10 ps.
 
-The resized chain was also run at the crossing corners
-(``signoff sim crossings/crossings.toml clock --corner C --samples 0``), where
-it meets every clock row, and the figures are in the crossing corners
-document.
+The converter ran with the trimmed chain at tt, ss_cold and ff
+(``signoff sim signoff/rollcheck.toml converter --corner C --samples 0``,
+extracted array). The former chain at ss_cold comes from a copy of the
+ss_cold deck that this command wrote, with the former chain put back and run
+in ngspice. The run at ss was stopped unfinished.
+
+================== ============ ============ ============ ============
+Figure             ss_cold,     ss_cold,     tt,          ff,
+                   former       trimmed      trimmed      trimmed
+================== ============ ============ ============ ============
+enob               3.744        3.678        3.830        3.758
+max_code_error     1            1            1            1
+aperture_ps        31.8         61.8         -4.4         -41.0
+tone_gain          0.996        1.003        0.971        0.955
+test_mismatches    0 (7 kept)   0 (7 kept)   0 (7 kept)   0 (7 kept)
+tap_ripple_mv      1.161        1.161        1.777        2.254
+capture_margin_ps  95.7         -166.4       195.2        267.1
+================== ============ ============ ============ ============
+
+The trimmed chain's worst captures are both on T12, at the same sample of
+each 64-sample tone period. T12 rose 948 and 964 ps after CLK, although VIN
+was about 70 mV below tap 12 at the sampling instant, and fell again 117 and
+148 ps after the next CLK. One capture therefore missed setup (-89.1 ps)
+and the next missed hold (-166.4 ps).
+The trim moves the CLKA rise 21 ps later after CLK at ss_cold, which moves
+every sampling instant against the tone and the slices' recovery, and the
+fitted aperture moved by 30 ps. The former chain at ss_cold keeps 95.7 ps,
+the figure of the last CI run, and its worst capture is a T1 change on the
+setup side. At ff the trimmed chain's ENOB fell to 3.758 from the 3.82 of
+the last CI run. A trim of the clock chain must therefore be judged by the
+converter at every corner, not by the clock rows alone.
+
+The chain of this version is therefore the former one, and its clock rows
+are unchanged. With the new measures,
+``signoff sim signoff/rollcheck.toml clock --corner C --samples 0`` gives
+these loads and ratios (schematic slices on the spine copy).
+
+================================ ============= ============= ============= =============
+Figure                           tt            ss            ss_cold       ff
+================================ ============= ============= ============= =============
+Buffer supply current, uA        2682          2340          2363          3059
+CLKA load, fF                    528           505           509           539
+charge_ratio                     4.23          4.29          4.29          4.30
+================================ ============= ============= ============= =============
+
+The buffer draws 3.22 mW at 1.2 V against the 1.5 mW budget of the clock
+buffer and spine. The chain was also run at the crossing corners
+(``signoff sim crossings/crossings.toml clock --corner C --samples 0``), and
+the figures are in the crossing corners document.

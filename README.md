@@ -72,7 +72,7 @@ The stretch figures are the worst of the dies that ran, because die 2 at
 ss_cold stopped in its characterisation (see `signoff/pending`). The clock,
 bias, tail headroom, pair saturation and input load rows are in the
 datasheet, and all are met. The clock buffer's charge row (`clock_charge`),
-added after that run, is missed: the buffer takes 3.96 times the charge of a
+added after that run, is missed: the buffer takes 4.23 times the charge of a
 CLKA rise at tt against at most 2 (schematic slices on the drawn spine,
 `signoff sim signoff/rollcheck.toml clock --corner tt --samples 0`), and the
 row stands in `signoff/pending`.
