@@ -23,7 +23,7 @@ on the drawn spine} 630 -170 0 0 0.2 0.2 {}
 T {small to unload STAGE3,
 CLKA low 466 ps at ss} 630 20 0 0 0.2 0.2 {}
 T {CLKD taken from STAGE1, lagging CLKA fall:
-rises 0.98 ns after CLK at ss, inside the period} 180 400 0 0 0.25 0.25 {}
+rises 0.90 ns after CLK at ss, inside the period} 180 400 0 0 0.25 0.25 {}
 T {l=0.29u pair sets the CLKD lag} 180 480 0 0 0.25 0.25 {}
 T {MP8/MN8 sized for 0.15 pF of flop clocks,
 now drive 35 fF (clock tree root and route)} 620 480 0 0 0.25 0.25 {}
