@@ -2,10 +2,8 @@
 # The stock tree builder gives every buffer the root cell. A leaf of the CLKD
 # tree drives at most 8 flop clocks and its short route, which sg13g2_buf_2
 # does within the capture window, and the root then sees the smaller leaf
-# inputs. The gated tree keeps its leaves, because smaller ones put the test
-# clock later and the hold check from test_mode into the phase flops then
-# failed at the fast corner.
-set leaf_nets *_leaf_clk
+# inputs. The gated tree's leaves drive four flops each and are resized too.
+set leaf_nets *_leaf_*
 set leaf_cell sg13g2_buf_2
 
 # Resize every buffer that drives a leaf net

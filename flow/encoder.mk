@@ -38,13 +38,17 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
     -buf_list {sg13g2_buf_2 sg13g2_buf_4} -root_buf sg13g2_buf_8 \
     -delay_buffer_derate 0 -no_insertion_delay -dont_use_dummy_load
 
-# Smaller leaves on the CLKD tree
+# Smaller tree leaves
 # The builder's own size options leave every buffer at the root cell, so the
 # leaves are resized after it and the timing repaired again.
 export POST_CTS_TCL = $(FLOW_DIR)cts_leaves.tcl
 
+# Hold delay of the mode into the gated registers
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)keep_delay.tcl
+
 # Repair margins
 export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.03
 export TNS_END_PERCENT = 100
 
 # Fill without decap cells, which break rule M1.b

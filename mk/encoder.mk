@@ -31,7 +31,7 @@ FLOW_RESULTS := build/flow/results/ihp-sg13g2/encoder/base
 
 flow: build/flow/encoder_cells.spice
 
-$(FLOW_RESULTS)/6_final.v: rtl/encoder.sv flow/encoder.mk flow/encoder.sdc flow/cts_leaves.tcl flow/report.tcl \
+$(FLOW_RESULTS)/6_final.v: rtl/encoder.sv flow/encoder.mk flow/encoder.sdc flow/cts_leaves.tcl flow/keep_delay.tcl flow/report.tcl \
 		flow/run.sh
 	flow/run.sh
 	@touch $@

@@ -24,10 +24,10 @@ HOLD = 100e-12
 # fast Liberty. The kit has no Liberty at ss_cold, so that corner takes the
 # typical earliest branch for setup and the slow latest one for hold.
 TREE_LATENCY = {
-    "tt": (199.2e-12, 202.4e-12),
-    "ss": (312.3e-12, 316.9e-12),
-    "ss_cold": (199.2e-12, 316.9e-12),
-    "ff": (135.4e-12, 137.8e-12),
+    "tt": (198.1e-12, 202.5e-12),
+    "ss": (311.1e-12, 317.6e-12),
+    "ss_cold": (198.1e-12, 317.6e-12),
+    "ff": (134.5e-12, 137.5e-12),
 }
 
 RECORD = 64

@@ -25,6 +25,7 @@ module encoder (
     logic [1:0]            test_sync;
     logic                  test_mode;
     logic                  test_mode_last;
+    logic                  test_mode_delayed;
     logic                  test_clk;
     logic [15:1]           captured;
     logic [15:1]           resolved;
@@ -132,6 +133,15 @@ module encoder (
         .gated_clock(test_clk)
     );
 
+    // Delay the mode into the gated registers
+    // The gated clock reaches the phase flops about 0.2 ns after CLKD reaches
+    // test_sync, so the mode passes a kit delay cell to hold past that edge.
+    // The flow keeps the cell (flow/keep_delay.tcl).
+    hold_delay test_delay (
+        .in(test_mode),
+        .out(test_mode_delayed)
+    );
+
     // Step the decimation phase in test mode
     // The update and strobe flags are registered from the phase before the
     // one they mark, so that tout and tstb see a flop output.
@@ -140,7 +150,7 @@ module encoder (
             phase <= phase_code(PHASE_IDLE);
             update <= 1'b0;
             strobe <= 1'b0;
-        end else if (!test_mode) begin
+        end else if (!test_mode_delayed) begin
             phase <= phase_code(PHASE_IDLE);
             update <= 1'b0;
             strobe <= 1'b0;
@@ -185,6 +195,20 @@ module clock_gate (
             enable_latched <= enable;
 
     assign gated_clock = clock & enable_latched;
+`endif
+
+endmodule
+
+// Hold delay
+module hold_delay (
+    input  logic in,
+    output logic out
+);
+
+`ifdef SYNTHESIS
+    sg13g2_dlygate4sd1_1 kit_delay (.A(in), .X(out));
+`else
+    assign out = in;
 `endif
 
 endmodule
