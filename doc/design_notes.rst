@@ -2095,3 +2095,44 @@ The buffer draws 3.22 mW at 1.2 V against the 1.5 mW budget of the clock
 buffer and spine. The chain was also run at the crossing corners
 (``signoff sim crossings/crossings.toml clock --corner C --samples 0``), and
 the figures are in the crossing corners document.
+
+Hold delay into the gated registers
+-----------------------------------
+
+The gated tree kept ``sg13g2_buf_8`` leaves, four of them for 16 flops,
+because smaller leaves put the test clock later and the path from
+``test_sync[1]`` through one AND gate into a phase flop then failed hold by
+4 ps at fast. The flow's repair could not fix it, since the same net also
+feeds the clock gate's enable and ``test_mode_last``.
+
+The mode now passes a kit delay cell (``sg13g2_dlygate4sd1_1``, instance
+``test_delay``) on its way into the phase flops only. The cell is
+instantiated in the RTL under ``SYNTHESIS``, like the clock gate, and
+``flow/keep_delay.tcl`` marks it dont-touch before the floorplan, because
+the flow's buffer removal took out the first version of it and the netlist
+then met hold only by chance. With the cell in place every leaf of both
+trees is ``sg13g2_buf_2``. The repair then left the OR-encoding path into
+``dout[1]`` 2.9 ps short of setup at slow, so the flow repairs setup with a
+30 ps margin (``SETUP_SLACK_MARGIN``).
+
+================================= ============ ============
+Flow figure                       before       after
+================================= ============ ============
+Worst setup slack, ns             0.024        0.016
+Worst hold slack, ns              0.002        0.053
+Routing violations                0            0
+Tree buffers                      14           14
+Gated leaves                      4 buf_8      4 buf_2
+Capture latency at slow, ps       312 to 317   311 to 318
+Capture latency at typical, ps    199 to 202   198 to 203
+Capture latency at fast, ps       135 to 138   135 to 138
+Load on the clk pin, fF           18.4         18.9
+================================= ============ ============
+
+The figures are from ``flow/run.sh`` run twice, once in the working tree
+and once in a fresh clone, which gave the same routed netlist byte for
+byte. ``make rtl-test`` (29,186 checks) and ``python3 -m rollcheck.logic``
+(11,218 checks) still pass with 0 failures, since the delay is a plain
+assignment outside synthesis. ``TREE_LATENCY`` and the CLKD loads of the
+d_cosim wrapper (22.6 fF) and the clock testbench (38 fF) hold the new
+figures.
