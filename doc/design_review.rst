@@ -183,10 +183,13 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
      - serious
      - The power bench gives every routed net of the encoder its capacitance
        from the flow's SPEF and runs 40 clocks in normal and 40 in test
-       mode, reporting the worse. The clock chain is sized for its load, and
-       the clock bench prints its charge per cycle over C_CLKA times AVDD.
-     - row ``power`` and its split (power bench); row ``charge_ratio``
-       (clock bench at tt); ``tests/test_write_cells.py``
+       mode, reporting the worse. The encoder's tree and test registers
+       were made lighter. The clock bench prints the buffer's charge per
+       cycle over the charge of a CLKA rise. No smaller chain met both the
+       40 ps edge row and the capture at ss_cold, so the chain is unchanged.
+     - row ``power`` and its split (power bench);
+       ``tests/test_write_cells.py``; row ``clock_charge`` (clock bench at
+       tt) and ``tests/test_clock_charge.py``, open
    * - 18
      - The start-up figure passed a reference that never starts, because
        each ramp was timed against its own final current.
