@@ -14,7 +14,7 @@ CORNERS = ["tt", "ss", "ss_cold", "ff"]
 SOURCES = {
     "converter": "extracted array",
     "ramp": "extracted array",
-    "power": "extracted array, routed encoder cells",
+    "power": "extracted array, routed encoder cells with wires",
     "decision": "slice schematic",
     "model": "model, schematic slices",
     "agreement": "model and extracted array",
