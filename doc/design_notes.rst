@@ -2136,3 +2136,24 @@ byte. ``make rtl-test`` (29,186 checks) and ``python3 -m rollcheck.logic``
 assignment outside synthesis. ``TREE_LATENCY`` and the CLKD loads of the
 d_cosim wrapper (22.6 fF) and the clock testbench (38 fF) hold the new
 figures.
+
+One run of ``signoff sim signoff/rollcheck.toml power --corner tt --samples 0``
+on this encoder (extracted array, schematic bias and clock buffer, encoder as
+routed kit cells with wires, ``reltol=1e-3``), which took 1,678 s of wall
+time while other runs shared the machine, gives the figures below.
+
+================================= ============ ============ ============ ============
+Power at tt, mW                   normal,      normal,      test,        test,
+                                  before       after        before       after
+================================= ============ ============ ============ ============
+Slices                            6.45         6.45         6.43         6.43
+Clock buffer (upper estimate)     3.54         3.54         3.53         3.54
+Encoder (DVDD), with wires        2.89         2.89         3.78         3.56
+Ladder                            0.38         0.38         0.38         0.38
+Bias                              0.02         0.02         0.02         0.02
+Total                             13.26        13.27        14.14        13.93
+================================= ============ ============ ============ ============
+
+The lighter gated tree takes 0.22 mW from test mode, so the 14 mW row is now
+met in both modes, by 0.07 mW in test mode. The encoder stays over the
+plan's 2.5 mW, and the total over the 12 mW design target.
