@@ -14,8 +14,10 @@ the offset bench gives the nominal offset of one die, not a sigma. The clock
 runs were made with ``signoff sim crossings/crossings.toml clock --corner
 CORNER --samples 0``, the command that ``make crossings`` runs for that
 bench, on this version's clock buffer with 35 fF on CLKD (the routed clock
-tree's root, the DCLK driver and the route). The encoder is logic and has no
-transistor bench here, and the whole converter was not run at these corners.
+tree's root, the DCLK driver and the route). The bias runs were repeated
+with this version's bias bench, which also fails a tail current under half
+of its design value, and gave the same start-up times and tail currents.
+The encoder is logic and has no transistor bench here, and the whole converter was not run at these corners.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -67,7 +69,7 @@ Figures that miss a row of the sign-off are marked with "(missed)".
      - 552
      - 365
    * - bias (bias)
-     - tail current, uA
+     - tail current, uA (at least 100)
      - 128
      - 319
      - 299
