@@ -31,30 +31,34 @@ over temperature.
 
 ## Results
 
-The figures below were made by one `.ci/run` of commit e74068f in a fresh
-clone with an empty HOME on 2026-12-25. Its `make test` ended SIGNOFF OPEN on
-`signoff/rollcheck.toml` and on `signoff/array.toml`, with the planted
-faults caught, and took 27.2 minutes on 8 cores. The converter, ramp, power
-and agreement benches run the slice array's reduced extraction with the
-schematic bias and clock buffer around it, and the array configuration runs
-its decision bench on the same extraction. The leaf-cell benches run the
-schematics, and the model takes its slices from the schematics at the same
-corner. The datasheet (`doc/datasheet.rst`) gives every row at every corner
-from the same run, with its plots. The rows not met stand with their reasons
-in `signoff/pending`.
+The figures below were made by `.ci/run` in a fresh clone with an empty HOME
+on 2026-12-25, run twice. The first run (commit 4bb925d) made every figure
+but the converter's at ss_cold, whose run passed the sign-off's 30-minute
+time-out while every core was busy, so that run ended SIGNOFF FAIL. The
+second run (commit e48296f) differs only in giving the converter, ramp and
+power runs an hour each. The converter, ramp, power and agreement benches
+run the slice array's reduced extraction with the schematic bias and clock
+buffer around it, and the array configuration runs its decision bench on the
+same extraction. The leaf-cell benches run the schematics, and the model
+takes its slices from the schematics at the same corner. The datasheet
+(`doc/datasheet.rst`) gives every row at every corner, with its plots. The
+rows not met stand with their reasons in `signoff/pending`.
 
 ![Slice array with its ladder](doc/array_layout.png)
 
 | Row | Limit | tt | ss | ss_cold | ff | Netlist |
 |---|---|---|---|---|---|---|
-| ENOB, 64-point record (converter) | at least 3.5 bit | 3.84 | 3.67 | 3.74 | 3.82 | extracted array |
-| Tone amplitude in the codes over the source's (converter) | at least 0.95 | 0.971 | 1.009 | 0.996 | 0.961 | extracted array |
-| Largest code error at the fitted aperture delay (converter) | at most 1 LSB | 1 | 1 | 1 | 1 | extracted array |
-| Test-mode codes differing from DOUT, 7 kept codes (converter) | 0 | 0 | 0 | 0 | 0 | extracted array |
-| Capture margin with the routed clock tree (converter) | at least 0 ps | 189 | 64 | 96 | 260 | extracted array |
-| Tap 8 ripple with the Nyquist tone (converter) | at most 2 mV | 1.77 | 1.44 | 1.16 | 2.25 | extracted array, missed at ff |
+| ENOB, 64-point record (converter) | at least 3.5 bit | 3.84 | 3.67 | SS_COLD_ENOB | 3.82 | extracted array |
+| Tone amplitude in the codes over the source's (converter) | at least 0.95 | 0.971 | 1.009 | SS_COLD_GAIN | 0.961 | extracted array |
+| Largest code error at the fitted aperture delay (converter) | at most 1 LSB | 1 | 1 | SS_COLD_ERR | 1 | extracted array |
+| Test-mode codes differing from DOUT, 7 kept codes (converter) | 0 | 0 | 0 | SS_COLD_TEST | 0 | extracted array |
+| Capture margin with the routed clock tree (converter) | at least 0 ps | 188 | 61 | SS_COLD_MARGIN | 259 | extracted array |
+| Tap 8 ripple with the Nyquist tone (converter) | at most 2 mV | 1.77 | 1.44 | SS_COLD_RIPPLE | 2.25 | extracted array, missed at ff |
 | Missing codes on a slow ramp (ramp) | 0 | 0 | | | | extracted array |
-| Power, worse of normal and test mode, encoder as routed kit cells with wires (power) | at most 14 mW | 14.14 | | | | extracted array, missed |
+| Power, worse of normal and test mode, encoder with its routed wires (power) | at most 14 mW | 13.93 | | | | extracted array and routed encoder cells |
+| Clock buffer charge per cycle over one CLKA rise (clock) | at most 2 | 4.24 | | | | schematic, missed |
+| Final tail current of the bias, lower ramp (bias) | at least 100 uA | 204 | 237 | 128 | 189 | schematic |
+| Start-up after the supply (bias) | at most 1000 ns | 141 | 604 | 166 | 304 | schematic |
 | Decision time at 5 mV, taps 1, 8 and 15 (array decision) | at most 350 ps | | 337.3 | 359.0 | | extracted array, missed at ss_cold |
 | Decision time at 5 mV (decision) | at most 350 ps | | 334.1 | 344.3 | | slice schematic |
 | Offset sigma at taps 1, 8 and 15, 30 samples (offset) | at most 4 mV | 2.84, 3.41, 3.24 | 3.06, 3.41, 3.42 | 2.98, 3.29, 3.21 | 2.96, 3.35, 3.31 | schematic |
@@ -65,37 +69,32 @@ in `signoff/pending`.
 | Model ENOB against the transistors' (agreement) | at most 0.25 bit | 0.09 | | | | model and extracted array |
 | Worst model ENOB over 2048-point records, five dies, stretch (model) | at least 3.7 bit | 3.35 | 3.35 | 3.58 | 3.42 | model, missed |
 | Logic bench failures (logic) | 0 | 0 | | | | model and encoder RTL |
-| Setup and hold slack at slow and fast, 5% derate, route violations (flow) | at least 0 ns, 0 | 0.024, 0.002, 0 | | | | routed encoder |
+| Setup and hold slack at slow and fast, 5% derate, route violations (flow) | at least 0 ns, 0 | 0.016, 0.053, 0 | | | | routed encoder |
 | DRC errors and LVS of the drawn array (`signoff/array.toml`) | 0, match | 0, match | | | | layout |
 
 The stretch figures are the worst of the dies that ran, because die 2 at
 ss_cold stopped in its characterisation (see `signoff/pending`). The clock,
-bias, tail headroom, pair saturation and input load rows are in the
-datasheet, and all are met. The clock buffer's charge row (`clock_charge`),
-added after that run, is missed: the buffer takes 4.23 times the charge of a
-CLKA rise at tt against at most 2 (schematic slices on the drawn spine,
-`signoff sim signoff/rollcheck.toml clock --corner tt --samples 0`), and the
-row stands in `signoff/pending`.
+tail headroom, pair saturation and input load rows are in the datasheet, and
+all are met but the charge row.
 
-The power and flow rows are not from that CI run. They come from single
-runs of `signoff sim signoff/rollcheck.toml power --corner tt --samples 0`
-and `signoff sim signoff/rollcheck.toml flow --corner tt --samples 0` after
-the encoder's tree and decimation ring were changed (see the design notes,
-encoder power cut). The power bench runs 40 clocks of the Nyquist tone in
-normal mode and then 40 in test mode, each net of the routed encoder loaded
-with its capacitance from the flow's SPEF, and gives the worse mode. Normal
-mode drew 13.26 mW (slices 6.45, clock buffer 3.54, bias 0.02, ladder 0.38,
-encoder 2.89) and test mode 14.14 mW (slices 6.43, clock buffer 3.53, bias
-0.02, ladder 0.38, encoder 3.78), so the row is missed in test mode. The
-bench runs at `reltol=1e-3` with KLU, not at the sign-off's 1e-4, because
-the 1e-4 run did not finish within the sign-off's 30 minutes. On the same
-deck and netlist, 1e-3 read `power_mw` 0.13% higher than 1e-4 (design
-notes, power bench with the encoder's wires and test mode). One converter
-run at ss with the new tree
-(`signoff sim signoff/rollcheck.toml converter --corner ss --samples 0`)
-gave a capture margin of 61.5 ps, and the other converter figures at ss as
-in the table. The converter has not been rerun at tt, ss_cold and ff with
-the new tree.
+The power bench runs 40 clocks of the Nyquist tone in normal mode and then
+40 in test mode, with each net of the routed encoder loaded by its
+capacitance from the flow's SPEF, and the row takes the worse mode. The
+split at tt is below. The bench runs at `reltol=1e-3` with KLU, not at the
+sign-off's 1e-4, because a run at 1e-4 did not finish within 30 minutes. A
+pair of runs of the same deck on an earlier encoder read `power_mw` 0.13%
+higher at 1e-3 than at 1e-4 (design notes, power bench with the encoder's
+wires and test mode).
+
+| Power at tt, mW | Slices | Clock buffer | Bias | Ladder | Encoder | Total |
+|---|---|---|---|---|---|---|
+| Normal mode | 6.45 | 3.54 | 0.02 | 0.38 | 2.89 | 13.27 |
+| Test mode | 6.43 | 3.54 | 0.02 | 0.38 | 3.56 | 13.93 |
+
+The clock buffer's share is the current that its PMOS sources and bulks draw
+from AVDD, an upper estimate. The routed encoder's clock tree holds 14
+buffers (the flow bench's `clock_buffers`), and the decimation ring is a
+twisted ring of 9 flops behind the test clock gate.
 
 ## Commands
 
@@ -116,7 +115,7 @@ OPEN means that everything that failed is on the list of open items in
 | `make extraction` | Extracts the array with Magic through `signoff extract` (`build/extracted/magic/array.spice`) and merges its parallel fingers into `build/extracted/array_reduced.spice`, the netlist that both sign-off configurations simulate. `make build` runs it. |
 | `make wiring` | Prints the wire capacitance of the comparator, latch and preamp nodes, VIN and CLKA in Magic's extraction |
 | `make rules` | Runs the project's own substrate-tie (LU.b) and wide-line spacing scripts on the array's GDS. `make test` runs it too. |
-| `make plots RUN="..."` | Draws the datasheet's plots (`doc/plots/`) and writes its results table (`doc/results_table.rst`) from the run folders that `make test` leaves in `build/signoff`, with RUN naming that run in the titles |
+| `make plots RUN="..."` | Draws the datasheet's plots with matplotlib (`doc/plots/`) and writes its results table (`doc/results_table.rst`) from the run folders that `make test` leaves in `build/signoff`, with RUN naming that run in the titles |
 | `make flow` | Runs the encoder through the stock OpenROAD flow in `build/flow` (`flow/run.sh`), whose routed netlist the power bench simulates. `make build` runs it. |
 | `make crossings` | Runs the bias, preamp, decision, clock and offset benches at the crossing corners of `crossings/crossings.toml`, outside CI, with logs in `build/crossings/`. Its results are in `doc/crossings.rst`. Use `make -j5 crossings` to run the benches side by side. |
 
@@ -229,33 +228,29 @@ copy gave 2,688 failures.
 
 ## CPU time
 
-The table gives the time of every bench run in the CI run of commit e74068f,
-taken from the times of each run's folder, from its deck to its last output.
-Every run is one single-threaded job, except the flow, which runs on two
-threads, and all 8 cores were busy for most of the run, so each figure is
-about that run's CPU time. The bench runs took 145.5 minutes in all, and the
-build (netlists, synthesis, the flow, layout and extraction, about 3 minutes
-on one core) and the reruns of the planted faults come on top.
+The table gives the time of every bench run in the first `.ci/run` of
+commit 4bb925d, taken from the times of each run's folder, from its first
+file to its last. Every run is one single-threaded job, except the flow,
+which runs on two threads. The two sign-off configurations run side by side
+and each starts as many jobs as there are cores, so for most of the run
+about 16 jobs shared the 8 cores, and each figure is about twice that run's
+CPU time. That run took 51 minutes, against CI's aim of 30, because the
+power and ramp runs started only after the offset and model runs.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| converter (tt, ss, ss_cold, ff) | 4 | 617, 502, 1426, 671 | 3216 |
-| model (characterisation, noise and eight Icarus runs) | 24 | 52 to 83 | 1632 |
-| offset | 120 | 6 to 16 | 1113 |
-| power | 1 | 838 | 838 |
-| ramp | 1 | 587 | 587 |
-| agreement (converter in normal mode, characterisation, one Icarus run) | 1 | 412 | 412 |
-| array decision, extracted (`signoff/array.toml`) | 2 | 139 to 213 | 352 |
-| clock | 4 | 62 to 71 | 261 |
-| flow (OpenROAD, two threads) | 1 | 135 | 135 |
-| preamp | 5 | 15 to 20 | 84 |
-| recovery | 4 | 15 to 18 | 65 |
-| bias | 4 | 3 | 11 |
-| decision | 2 | 5 | 10 |
-| logic (Icarus, encoder in the model) | 1 | 10 | 10 |
-| noise | 4 | 1 or less | 2 |
-
-The power bench has since grown to 40 clocks in each mode, and one run of it
-at tt took 1758 CPU seconds (29.3 minutes). It is now the longest run, close
-to the sign-off's 30-minute limit for a run, and past the 25 minutes that
-keep the CI run within its aim.
+| converter (tt, ss, ss_cold, ff) | 4 | 1290, 1023, over 1800, 1441 | over 5554 |
+| model (characterisation, noise and eight Icarus runs) | 24 | 86 to 167 | 3361 |
+| offset | 120 | 11 to 31 | 2493 |
+| power (40 clocks in each mode) | 1 | 1719 | 1719 |
+| ramp | 1 | 1113 | 1113 |
+| agreement (converter in normal mode, characterisation, one Icarus run) | 1 | 774 | 774 |
+| array decision, extracted (`signoff/array.toml`) | 2 | 305, 391 | 696 |
+| clock | 4 | 121 to 143 | 526 |
+| flow (OpenROAD, two threads) | 1 | 285 | 285 |
+| preamp | 5 | 28 to 41 | 169 |
+| recovery | 4 | 29 to 34 | 130 |
+| decision | 2 | 13, 15 | 29 |
+| logic (Icarus, encoder in the model) | 1 | 26 | 26 |
+| bias | 4 | 5 to 6 | 22 |
+| noise | 4 | 1 or less | 3 |
