@@ -2157,3 +2157,21 @@ Total                             13.26        13.27        14.14        13.93
 The lighter gated tree takes 0.22 mW from test mode, so the 14 mW row is now
 met in both modes, by 0.07 mW in test mode. The encoder stays over the
 plan's 2.5 mW, and the total over the 12 mW design target.
+
+Converter at ss_cold past the sign-off's time-out
+-------------------------------------------------
+
+The first ``.ci/run`` of commit 4bb925d ended SIGNOFF FAIL on
+``signoff/rollcheck.toml``, with every failed row but one on the open list.
+The converter at ss_cold had not finished after the sign-off's 30 minutes,
+so the rows that it feeds (``enob``, ``tone_gain``, ``function_corners``,
+``testmode_codes``, ``capture_margin`` and ``tap_ripple``) had no value
+there. The same run had taken 1,426 s in the CI run of commit e74068f. This
+time the power run of 40 clocks in each mode (1,719 s) and the ramp run
+(1,113 s) shared the machine with it, and the two configurations, which run
+side by side, each start a job for every core. The converter at tt, ss and
+ff took 1,290, 1,023 and 1,441 s.
+
+The converter, ramp and power benches now have an hour each (``minutes``
+in ``signoff/rollcheck.toml``). The run itself was not shortened, so the CI
+run stays over its 30-minute aim (open item ``ci_time``).
