@@ -48,12 +48,12 @@ rows not met stand with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss | ss_cold | ff | Netlist |
 |---|---|---|---|---|---|---|
-| ENOB, 64-point record (converter) | at least 3.5 bit | 3.84 | 3.67 | SS_COLD_ENOB | 3.82 | extracted array |
-| Tone amplitude in the codes over the source's (converter) | at least 0.95 | 0.971 | 1.009 | SS_COLD_GAIN | 0.961 | extracted array |
-| Largest code error at the fitted aperture delay (converter) | at most 1 LSB | 1 | 1 | SS_COLD_ERR | 1 | extracted array |
-| Test-mode codes differing from DOUT, 7 kept codes (converter) | 0 | 0 | 0 | SS_COLD_TEST | 0 | extracted array |
-| Capture margin with the routed clock tree (converter) | at least 0 ps | 188 | 61 | SS_COLD_MARGIN | 259 | extracted array |
-| Tap 8 ripple with the Nyquist tone (converter) | at most 2 mV | 1.77 | 1.44 | SS_COLD_RIPPLE | 2.25 | extracted array, missed at ff |
+| ENOB, 64-point record (converter) | at least 3.5 bit | 3.84 | 3.67 | 3.74 | 3.82 | extracted array |
+| Tone amplitude in the codes over the source's (converter) | at least 0.95 | 0.971 | 1.009 | 0.996 | 0.961 | extracted array |
+| Largest code error at the fitted aperture delay (converter) | at most 1 LSB | 1 | 1 | 1 | 1 | extracted array |
+| Test-mode codes differing from DOUT, 7 kept codes (converter) | 0 | 0 | 0 | 0 | 0 | extracted array |
+| Capture margin with the routed clock tree (converter) | at least 0 ps | 188 | 61 | 97 | 259 | extracted array |
+| Tap 8 ripple with the Nyquist tone (converter) | at most 2 mV | 1.77 | 1.44 | 1.16 | 2.25 | extracted array, missed at ff |
 | Missing codes on a slow ramp (ramp) | 0 | 0 | | | | extracted array |
 | Power, worse of normal and test mode, encoder with its routed wires (power) | at most 14 mW | 13.93 | | | | extracted array and routed encoder cells |
 | Clock buffer charge per cycle over one CLKA rise (clock) | at most 2 | 4.24 | | | | schematic, missed |
