@@ -79,8 +79,9 @@ Normal operation
 Hold RST_N low while the supplies and the clock start, then release it. The
 encoder releases its own reset on a CLKD edge. Every rising CLK edge samples
 VIN, and DOUT of that sample appears after the fourth CLKD edge that follows
-it. DOUT, TOUT and TSTB change just after DCLK rises, so you capture them on
-the next rising edge of DCLK.
+it. DOUT changes just after DCLK rises, so you capture it on the next rising
+edge of DCLK. TOUT and TSTB can change more than one DCLK period after the
+edge that loads them, so read TOUT on an edge of TSTB.
 
 Test mode
 ---------
@@ -116,7 +117,10 @@ row ``model_enob_2048`` is printed as not run, because one of its 24 model
 runs (die 2 at ss_cold) stopped in its characterisation. The other 23 gave
 worst dies of 3.35, 3.35, 3.58 and 3.42 bit at tt, ss, ss_cold and ff,
 against the stretch goal of 3.7 bit, and 3.79, 3.75, 3.77 and 3.86 bit on
-the nominal slices. Offset rows are the sigma of 30 mismatch samples.
+the nominal slices. Offset rows are the sigma of 30 mismatch samples, each
+threshold found with the slice deciding once from rest. In continuous
+clocking the previous decision also moves each threshold, so the spread in
+use is wider.
 
 .. include:: results_table.rst
 

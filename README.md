@@ -59,9 +59,9 @@ rows not met stand with their reasons in `signoff/pending`.
 | Clock buffer charge per cycle over one CLKA rise (clock) | at most 2 | 4.24 | | | | schematic, missed |
 | Final tail current of the bias, lower ramp (bias) | at least 100 uA | 204 | 237 | 128 | 189 | schematic |
 | Start-up after the supply (bias) | at most 1000 ns | 141 | 604 | 166 | 304 | schematic |
-| Decision time at 5 mV, taps 1, 8 and 15 (array decision) | at most 350 ps | | 337.3 | 359.0 | | extracted array, missed at ss_cold |
+| Decision time at 5 mV, taps 1, 8 and 15 (array decision) | at most 350 ps | | 337.3 | 359.0 | | extracted array, missed at ss and ss_cold (a repeated decision can come out wrong) |
 | Decision time at 5 mV (decision) | at most 350 ps | | 334.1 | 344.3 | | slice schematic |
-| Offset sigma at taps 1, 8 and 15, 30 samples (offset) | at most 4 mV | 2.84, 3.41, 3.24 | 3.06, 3.41, 3.42 | 2.98, 3.29, 3.21 | 2.96, 3.35, 3.31 | schematic |
+| Offset sigma at taps 1, 8 and 15, 30 samples, each threshold found with the slice deciding once from rest (offset) | at most 4 mV | 2.84, 3.41, 3.24 | 3.06, 3.41, 3.42 | 2.98, 3.29, 3.21 | 2.96, 3.35, 3.31 | schematic |
 | Noise referred to VIN, an estimate from .noise (noise) | at most 1000 uV | 337 | 395 | 298 | 290 | schematic |
 | Preamp gain and bandwidth (preamp) | at least 4, 3 GHz | | 1.83, 2.28 | 1.85, 2.19 | | schematic, missed |
 | Preamp recovery (recovery) | at most 115 ps | 137 | 143 | 149 | 132 | schematic, missed |
@@ -140,7 +140,7 @@ slipped. It also fails on a blank or garbled line, a short capture, and a
 | CLK | in | 0 to AVDD | Sample clock, 1 GHz, 50% duty, rising edge samples |
 | RST_N | in | DVDD logic | Encoder reset, active low, asynchronous assert, released on the second CLKD edge |
 | TEST | in | DVDD logic | Production test mode |
-| DCLK | out | DVDD logic | Encoder clock; DOUT, TOUT and TSTB change just after it rises |
+| DCLK | out | DVDD logic | Encoder clock. DOUT changes just after it rises, so you capture DOUT on the next rising edge. TOUT and TSTB can change more than one DCLK period after the edge that loads them, so read TOUT on an edge of TSTB. |
 | DOUT[3:0] | out | DVDD logic | Code of every sample, after the fourth CLKD edge that follows its CLK edge |
 | TOUT[3:0] | out | DVDD logic | Test-mode code, loaded once in 17 clocks and held |
 | TSTB | out | DVDD logic | Toggles 8 clocks after each TOUT update |
