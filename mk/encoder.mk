@@ -39,5 +39,7 @@ $(FLOW_RESULTS)/6_final.v: rtl/encoder.sv flow/encoder.mk flow/encoder.sdc flow/
 # Write the routed cells in the kit's pin order, with their wires, for the power testbench
 $(FLOW_RESULTS)/6_final.spef: $(FLOW_RESULTS)/6_final.v
 
-build/flow/encoder_cells.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef synth/write_cells.py
-	$(PYTHON) synth/write_cells.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $(STDCELL_SPICE) $@
+build/flow/encoder_cells.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef synth/write_cells.py \
+		signoff/rollcheck.toml
+	$(PYTHON) synth/write_cells.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $(STDCELL_SPICE) \
+	    signoff/rollcheck.toml $@

@@ -1,6 +1,7 @@
 """Encoder cell netlist writer."""
 import re
 import sys
+import tomllib
 
 PORTS = (["CLKD", "RST_N", "TEST"] + [f"T{i}" for i in range(1, 16)]
          + ["DCLK", "DOUT3", "DOUT2", "DOUT1", "DOUT0", "TOUT3", "TOUT2", "TOUT1", "TOUT0",
@@ -25,6 +26,16 @@ WIRE_MODEL = "cparasitic"
 
 def fail(message):
     sys.exit(f"write_cells: {message}")
+
+
+def read_extracted_cells(path):
+    """Cells that the sign-off configuration takes from the kit's layout."""
+    try:
+        with open(path, "rb") as stream:
+            config = tomllib.load(stream)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"cannot read {path}: {error}")
+    return {cell.get("name") for cell in config.get("cell", []) if cell.get("parasitics") == "c"}
 
 
 def read_pin_orders(path):
@@ -199,10 +210,11 @@ def spice_name(net, names):
 
 
 def main():
-    if len(sys.argv) != 5:
-        fail("usage: write_cells.py ENCODER_V ENCODER_SPEF STDCELL_SPICE OUTPUT_SPICE")
-    source, parasitics, library, output = sys.argv[1:]
+    if len(sys.argv) != 6:
+        fail("usage: write_cells.py ENCODER_V ENCODER_SPEF STDCELL_SPICE CONFIG OUTPUT_SPICE")
+    source, parasitics, library, config, output = sys.argv[1:]
     orders = read_pin_orders(library)
+    extracted = read_extracted_cells(config)
     instances, aliases = read_netlist(source)
     root = resolve_aliases(aliases)
     print(f"write_cells: {len(instances)} cells read from {source}")
@@ -250,6 +262,16 @@ def main():
     buffer_nodes = {"X": "DCLK", "A": "CLKD", "VDD": "DVDD", "VSS": "VSS"}
     lines.append(f"Xdclk_buffer {' '.join(buffer_nodes[p] for p in orders[CLOCK_BUFFER])} "
                  f"{CLOCK_BUFFER}")
+
+    # Check that every cell is simulated as extracted from the kit's layout
+    # The kit's SPICE cells carry no wiring, so a cell missing from the
+    # configuration would leave its inner capacitance out of the power figure.
+    kinds = sorted({line.split()[-1] for line in lines})
+    unlisted = [kind for kind in kinds if kind not in extracted]
+    if unlisted:
+        fail(f"{config} does not take {', '.join(unlisted)} from the kit's layout "
+             f"(a [[cell]] with parasitics = \"c\")")
+    print(f"write_cells: {len(kinds)} kinds of cell, each extracted from the kit's layout in {config}")
 
     # Load each routed net with its wire capacitance
     known = used | {name for pair in aliases for name in pair} | set(RTL_PORTS)

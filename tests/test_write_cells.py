@@ -11,16 +11,20 @@ SCRIPT = ROOT / "synth" / "write_cells.py"
 CASES = ROOT / "tests" / "cases" / "cells"
 
 
-def write_cells(tmp_path, spef_text=None):
-    """Run the writer on the case, with its SPEF text replaced if given."""
+def write_cells(tmp_path, spef_text=None, config_text=None):
+    """Run the writer on the case, with its SPEF or configuration text replaced if given."""
     spef = CASES / "encoder.spef"
     if spef_text is not None:
         spef = tmp_path / "encoder.spef"
         spef.write_text(spef_text)
+    config = CASES / "config.toml"
+    if config_text is not None:
+        config = tmp_path / "config.toml"
+        config.write_text(config_text)
     output = tmp_path / "cells.spice"
     run = subprocess.run(
         [sys.executable, str(SCRIPT), str(CASES / "encoder.v"), str(spef), str(CASES / "cells.spice"),
-         str(output)],
+         str(config), str(output)],
         capture_output=True, text=True)
     wires = {}
     if run.returncode == 0:
@@ -33,6 +37,10 @@ def write_cells(tmp_path, spef_text=None):
 
 def case_text():
     return (CASES / "encoder.spef").read_text()
+
+
+def config_text():
+    return (CASES / "config.toml").read_text()
 
 
 def test_each_net_gets_its_total_in_femtofarads(tmp_path):
@@ -100,3 +108,25 @@ def test_net_unknown_to_the_netlist_fails(tmp_path):
     run, _ = write_cells(tmp_path, text)
     assert run.returncode != 0
     assert "clknet_9_clk" in run.stderr
+
+
+def test_cell_not_taken_from_the_layout_fails(tmp_path):
+    text = config_text().replace('name = "sg13g2_nor4_1"\nparasitics = "c"', 'name = "sg13g2_nor4_1"')
+    assert text != config_text()
+    run, _ = write_cells(tmp_path, config_text=text)
+    assert run.returncode != 0
+    assert "sg13g2_nor4_1" in run.stderr and "sg13g2_buf_1" not in run.stderr
+
+
+def test_unlisted_dclk_buffer_fails(tmp_path):
+    text = config_text().replace('[[cell]]\nname = "sg13g2_buf_4"\nparasitics = "c"\n', "")
+    assert text != config_text()
+    run, _ = write_cells(tmp_path, config_text=text)
+    assert run.returncode != 0
+    assert "sg13g2_buf_4" in run.stderr
+
+
+def test_garbled_configuration_fails(tmp_path):
+    run, _ = write_cells(tmp_path, config_text=config_text().replace("[[cell]]", "[[cell", 1))
+    assert run.returncode != 0
+    assert "cannot read" in run.stderr
