@@ -27,10 +27,10 @@ xarray vin refp refps refn refns clka_pin vbn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11
 vclka clka clka_pin 0
 
 * Encoder clock load and its route
-* The routed tree's root input and route (18.9 fF at typical, flow testbench)
+* The routed tree's root input and route (18.7 fF at typical, flow testbench)
 * and the DCLK buffer's input (3.7 fF) add to the earlier 15 fF estimate for
 * the route from the clock buffer to the encoder.
-xload_clkd clkd 0 cparasitic c=38f
+xload_clkd clkd 0 cparasitic c=37.4f
 
 * Encoder data inputs
 xload_t1 t1 0 cparasitic c=3f

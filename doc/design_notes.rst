@@ -2175,3 +2175,138 @@ ff took 1,290, 1,023 and 1,441 s.
 The converter, ramp and power benches now have an hour each (``minutes``
 in ``signoff/rollcheck.toml``). The run itself was not shortened, so the CI
 run stays over its 30-minute aim (open item ``ci_time``).
+
+Power with the kit cells' own wiring
+------------------------------------
+
+The power bench simulated the routed encoder on the kit's SPICE cells, which
+carry their devices' junctions but none of the wiring inside each cell, and
+the flow's SPEF holds only the routes between cells. Test mode read
+13.93 mW against the 14 mW row. Every kit cell that the encoder uses is now
+a ``[[cell]]`` of ``signoff/rollcheck.toml`` with ``parasitics = "c"``, so
+the sign-off simulates each one as Magic extracts it from the kit's layout.
+``synth/write_cells.py`` reads that list and stops when the routed netlist
+uses a cell that is not on it. On the former circuit,
+``signoff sim signoff/rollcheck.toml power --corner tt --samples 0`` then
+gave 13.51 mW in normal mode and 14.20 mW in test mode, so the row was
+missed by 0.20 mW.
+
+The encoder's share was split on a deck outside the project, which drives
+the routed encoder alone with the tone's thermometer code from ideal sources
+for 40 clocks in normal mode and 40 in test mode, averaged over the power
+bench's windows, with each group of cells on its own 0 V source in its
+supply. It ran in ``signoff sim`` at tt with ``reltol=1e-3``. The extracted
+cells add 0.25 mW in normal mode and 0.28 mW in test mode (2.92 and
+3.60 mW on the kit's SPICE cells, 3.16 and 3.88 mW extracted). In test mode
+the test clock gate and the five buffers of its tree drew 0.26 mA, against
+0.33 mA for the 16 flops that they clocked.
+
+Four changes were kept.
+
+* The buffers that the tree builder puts behind each clock gate are removed
+  after the tree is built (``flow/cts_leaves.tcl``). Each gate drives at most
+  a dozen flop clocks, which the gate's own output does at 1 GHz.
+* TOUT loads through a clock gate of its own (``load_gate`` in
+  ``rtl/encoder.sv``), enabled by the update flag, so its four flops take an
+  edge once in 17 clocks. The gate takes CLKD, because a gate behind the test
+  gate put the load edge 1.27 ns after CLKD at slow and failed hold by
+  0.21 ns against code_next. The loaded code is masked by the update flag,
+  because unmasked, the toggling inputs of the four idle flops drew 0.03 mA
+  in normal mode. TSTB stays behind the test gate.
+* The flow buffers the outputs only (``BUFFER_PORTS_ARGS = -outputs``), since
+  each thermometer bit comes from a slice's own driver and feeds one flop.
+* The CLKD path of the clock buffer is sized for the 38 fF that it drives
+  now (MP7/MN7 2/1 um, MP8/MN8 6/3 um, P/N), and its delay pairs are
+  0.34 um long instead of 0.29 um, which holds CLKD within 7 ps of its former
+  place after CLKA. The CLKA chain is unchanged.
+
+The clock figures come from
+``signoff sim signoff/rollcheck.toml clock --corner C --samples 0``
+(schematic slices on the spine copy), before the change with 38 fF on CLKD
+and after it with the 37.4 fF of the present tree. The CLKA edge, skew, high
+and low times are unchanged to 0.1 ps.
+
+================================ ============= ============= ============= =============
+Figure, before and after         tt            ss            ss_cold       ff
+================================ ============= ============= ============= =============
+Buffer supply current, uA        2686, 2630    2343, 2295    2366, 2317    3062, 2997
+charge_ratio                     4.24, 4.15    4.30, 4.21    4.30, 4.21    4.30, 4.21
+CLKD rise after CLKA, ps         643, 641      722, 728      676, 674      596, 593
+CLKD rise after CLK, ps          763, 762      905, 912      857, 856      681, 677
+================================ ============= ============= ============= =============
+
+The attempts that were not kept are in the table. Each ran the flow script
+in the working tree, and the power figures come from the deck of the
+encoder alone with extracted cells.
+
+=================================================== ========= ========= ===================================
+Attempt                                             Setup, ns Hold, ns  Outcome
+=================================================== ========= ========= ===================================
+Gate behind the test gate for TOUT and TSTB         0.040     -0.212    load edge too late to hold
+The same with the gated trees unbuffered            -0.028    -0.047    reset recovery and hold of TOUT
+One gate on CLKD for TOUT and TSTB                  -0.070    0.032     update reaches the load mux late
+``sg13g2_dfrbpq_2`` not used                        0.025     0.029     0.02 mW saved, setup margin lost
+TOUT gate on CLKD, code not masked                  0.033     0.019     normal mode 0.04 mW higher
+=================================================== ========= ========= ===================================
+
+================================= ========== ========== ========== ==========
+Encoder alone at tt, mW           normal,    test,      normal,    test,
+                                  before     before     after      after
+================================= ========== ========== ========== ==========
+Kit SPICE cells                   2.92       3.60       2.85       3.23
+Cells extracted from the layout   3.16       3.88       3.09       3.50
+================================= ========== ========== ========== ==========
+
+================================= ========== ========== ========== ==========
+Encoder alone, extracted, mA      normal,    test,      normal,    test,
+                                  before     before     after      after
+================================= ========== ========== ========== ==========
+CLKD tree                         0.530      0.531      0.531      0.532
+Gates and gated trees             0.014      0.263      0.029      0.099
+Capture and resolve flops         1.158      1.152      1.152      1.146
+One-hot and DOUT flops            0.483      0.482      0.488      0.489
+Ring, update and strobe flops     0.000      0.238      0.000      0.237
+TOUT and TSTB flops               0.000      0.096      0.000      0.027
+Input buffers                     0.060      0.060      none       none
+Other cells                       0.389      0.411      0.374      0.390
+================================= ========== ========== ========== ==========
+
+The other cells are the synchronisers, the logic with its repair buffers,
+the output buffers and the DCLK buffer.
+
+With the kept changes the flow bench
+(``signoff sim signoff/rollcheck.toml flow --corner tt --samples 0``) gives
+50.6 ps of setup slack at slow and 30.4 ps of hold slack, no routing
+violation and 9 tree buffers, all on CLKD. The worst hold path is now a
+thermometer input into its capture flop, against the earliest arrival in
+``flow/encoder.sdc``, because no input buffer delays it. The capture flops'
+latency is 195.5 to 198.9 ps at typical, 306.9 to 311.6 ps at slow and
+132.9 to 135.4 ps at fast, which ``TREE_LATENCY`` now holds.
+``make rtl-test`` (29,186 checks) and ``python3 -m rollcheck.logic``
+(11,218 checks) pass with 0 failures, and the planted fault
+``tests/faults/test_gate_enable.patch`` gives 2,687 failures in the logic
+bench.
+
+The same power command on the kept circuit gives the figures below. It
+took 19 minutes of wall time.
+
+================================= ========== ========== ========== ==========
+Power at tt, mW                   normal,    test,      normal,    test,
+                                  before     before     after      after
+================================= ========== ========== ========== ==========
+Slices                            6.45       6.43       6.45       6.44
+Clock buffer (upper estimate)     3.54       3.54       3.46       3.46
+Encoder (DVDD), extracted cells   3.13       3.84       3.05       3.47
+Ladder                            0.38       0.38       0.38       0.38
+Bias                              0.02       0.02       0.02       0.02
+Total                             13.51      14.20      13.36      13.76
+================================= ========== ========== ========== ==========
+
+The row is met by 0.24 mW in test mode. The encoder stays over the plan's
+2.5 mW and the total over the 12 mW design target.
+
+The converter was run again at ss and ss_cold, the corners with the least
+capture margin (``signoff sim signoff/rollcheck.toml converter --corner C
+--samples 0``, extracted array). Every figure is within 0.3 ps or 0.001 of
+the last CI run: ENOB 3.671 and 3.744, tone gain 1.009 and 0.996, capture
+margin 60.4 and 97.0 ps, tap ripple 1.444 and 1.163 mV.

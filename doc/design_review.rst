@@ -241,3 +241,10 @@ case, or the open item in ``signoff/pending`` where that part is not built yet.
      - The captured code is registered a second time before the majority
        stage, which adds one clock of latency.
      - ``rtl/encoder.sv`` resolve stage; ``rtl/encoder_tb.sv``
+   * - 23
+     - The power bench left out the wiring inside the kit cells. Extracted,
+       test mode read 14.20 mW.
+     - minor
+     - Extracted cells. Gated trees unbuffered, a TOUT load gate, no input
+       buffers, a lighter CLKD path.
+     - row ``power``; ``tests/test_write_cells.py``

@@ -14,7 +14,7 @@ CORNERS = ["tt", "ss", "ss_cold", "ff"]
 SOURCES = {
     "converter": "extracted array",
     "ramp": "extracted array",
-    "power": "extracted array, routed encoder cells with wires",
+    "power": "extracted array, routed encoder with extracted kit cells and wires",
     "decision": "slice schematic",
     "model": "model, schematic slices",
     "agreement": "model and extracted array",

@@ -2,9 +2,41 @@
 # The stock tree builder gives every buffer the root cell. A leaf of the CLKD
 # tree drives at most 8 flop clocks and its short route, which sg13g2_buf_2
 # does within the capture window, and the root then sees the smaller leaf
-# inputs. The gated tree's leaves drive four flops each and are resized too.
+# inputs.
 set leaf_nets *_leaf_*
 set leaf_cell sg13g2_buf_2
+set gate_cell sg13g2_lgcp_1
+
+# Find the buffers behind the clock gates
+# Each gate drives at most a dozen flop clocks, so the gate's own output
+# drives them, and the builder's buffers there would only switch on every
+# test-mode edge.
+set gated {}
+set nets {}
+foreach inst [[ord::get_db_block] getInsts] {
+    if { [[$inst getMaster] getName] == $gate_cell } {
+        lappend nets [[$inst findITerm GCLK] getNet]
+    }
+}
+if { [llength $nets] == 0 } {
+    error "cts_leaves: the encoder has no clock gate"
+}
+while { [llength $nets] > 0 } {
+    set nets [lassign $nets net]
+    foreach iterm [$net getITerms] {
+        set inst [$iterm getInst]
+        if { [string match clkbuf_* [$inst getName]] && [$iterm isInputSignal] } {
+            lappend gated [$inst getName]
+            lappend nets [[$inst findITerm X] getNet]
+        }
+    }
+}
+
+# Take the gated trees out
+if { [llength $gated] > 0 } {
+    remove_buffers {*}$gated
+}
+puts "cts_leaves: [llength $gated] buffers removed behind the clock gates"
 
 # Resize every buffer that drives a leaf net
 set resized 0

@@ -24,6 +24,12 @@ export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.6
 
+# Buffer the outputs only
+# Each thermometer input comes from a slice's own output driver a few tens of
+# micrometres away and feeds one capture flop, so an input buffer would only
+# add a switching gate on every toggling bit.
+export BUFFER_PORTS_ARGS = -outputs
+
 # Clock tree within the Liberty fanout of 8
 # Latency balancing is off because it put three delay buffers ahead of the
 # ungated registers to match the test-clock gate's branch, which moved the

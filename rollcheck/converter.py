@@ -24,10 +24,10 @@ HOLD = 100e-12
 # fast Liberty. The kit has no Liberty at ss_cold, so that corner takes the
 # typical earliest branch for setup and the slow latest one for hold.
 TREE_LATENCY = {
-    "tt": (198.1e-12, 202.5e-12),
-    "ss": (311.1e-12, 317.6e-12),
-    "ss_cold": (198.1e-12, 317.6e-12),
-    "ff": (134.5e-12, 137.5e-12),
+    "tt": (195.5e-12, 198.9e-12),
+    "ss": (306.9e-12, 311.6e-12),
+    "ss_cold": (195.5e-12, 311.6e-12),
+    "ff": (132.9e-12, 135.4e-12),
 }
 
 RECORD = 64

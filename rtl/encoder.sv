@@ -27,6 +27,7 @@ module encoder (
     logic                  test_mode_last;
     logic                  test_mode_delayed;
     logic                  test_clk;
+    logic                  load_clk;
     logic [15:1]           captured;
     logic [15:1]           resolved;
     logic [16:0]           level;
@@ -117,10 +118,9 @@ module encoder (
             dout <= code_next;
 
     // Gate the test registers' clock in normal mode
-    // The phase ring rests at its idle value there and tout and tstb hold, so
-    // their 16 flops need no edges. The gate stays open for one edge after
-    // test mode ends, on which the ring reloads its idle value as it did
-    // ungated.
+    // The phase ring rests at its idle value there and tstb holds, so their
+    // flops need no edges. The gate stays open for one edge after test mode
+    // ends, on which the ring reloads its idle value as it did ungated.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)
             test_mode_last <= 1'b0;
@@ -161,18 +161,30 @@ module encoder (
         end
 
     // Load tout with the code that dout takes on the same edge, so tout equals
-    // dout right after each update. A fall of test idles the ring and drops a
-    // pending update or strobe.
-    always_ff @(posedge test_clk or negedge reset_n)
-        if (!reset_n) begin
+    // dout right after each update
+    // Its four flops take a clock edge only when they load. Their gate takes
+    // CLKD, not the test clock, because code_next comes from the CLKD flops
+    // and a gate behind the test gate made the load too late to hold. The
+    // code is masked by update so that the flops' inputs rest between loads.
+    clock_gate load_gate (
+        .clock(clk),
+        .enable(update),
+        .gated_clock(load_clk)
+    );
+
+    always_ff @(posedge load_clk or negedge reset_n)
+        if (!reset_n)
             tout <= '0;
+        else
+            tout <= code_next & {4{update}};
+
+    // Toggle tstb on each strobe
+    // A fall of test idles the ring and drops a pending update or strobe.
+    always_ff @(posedge test_clk or negedge reset_n)
+        if (!reset_n)
             tstb <= 1'b0;
-        end else begin
-            if (update)
-                tout <= code_next;
-            if (strobe)
-                tstb <= ~tstb;
-        end
+        else if (strobe)
+            tstb <= ~tstb;
 
 endmodule
 

@@ -4,11 +4,11 @@
 + DCLK DOUT3 DOUT2 DOUT1 DOUT0 TOUT3 TOUT2 TOUT1 TOUT0 TSTB DVDD VSS
 
 * Load the inputs as the cells do
-* CLKD sees the routed clock tree's root input and its route (18.9 fF at
+* CLKD sees the routed clock tree's root input and its route (18.7 fF at
 * typical, from the flow testbench) and the DCLK buffer's input (3.7 fF).
 * The other loads are the typical Liberty pin capacitances of the synthesised
 * cells, two flop resets on RST_N and one flop input elsewhere.
-xload_clkd CLKD VSS cparasitic c=22.6f
+xload_clkd CLKD VSS cparasitic c=22.4f
 xload_rst_n RST_N VSS cparasitic c=10.2f
 xload_test TEST VSS cparasitic c=1.4f
 xload_t1 T1 VSS cparasitic c=1.4f

@@ -23,10 +23,10 @@ on the drawn spine} 630 -170 0 0 0.2 0.2 {}
 T {small to unload STAGE3,
 CLKA low 466 ps at ss} 630 20 0 0 0.2 0.2 {}
 T {CLKD taken from STAGE1, lagging CLKA fall:
-rises 0.90 ns after CLK at ss, inside the period} 180 400 0 0 0.25 0.25 {}
-T {l=0.29u pair sets the CLKD lag} 180 480 0 0 0.25 0.25 {}
-T {MP8/MN8 sized for 0.15 pF of flop clocks,
-now drive 35 fF (clock tree root and route)} 620 480 0 0 0.25 0.25 {}
+rises 0.91 ns after CLK at ss, inside the period} 180 400 0 0 0.25 0.25 {}
+T {l=0.34u pair sets the CLKD lag} 180 480 0 0 0.25 0.25 {}
+T {MP7/MN7 and MP8/MN8 sized for the 38 fF
+of the tree root, DCLK buffer and route} 620 480 0 0 0.25 0.25 {}
 
 C {ipin.sym} -120 -50 0 0 {name=p1 lab=CLK}
 C {opin.sym} 720 -50 0 0 {name=p2 lab=CLKA}
@@ -70,8 +70,8 @@ N 580 -50 580 0 {lab=STAGE3}
 N 620 -70 620 -50 {lab=CLKA}
 N 620 -50 620 -30 {lab=CLKA}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP5 l=0.29u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MN5 l=0.29u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP5 l=0.34u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MN5 l=0.34u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 200 0 1 {name=l9 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 220 300 0 1 {name=l10 sig_type=std_logic lab=VSS}
 N 180 200 180 250 {lab=STAGE1}
@@ -79,8 +79,8 @@ N 180 250 180 300 {lab=STAGE1}
 N 220 230 220 250 {lab=DELAY1}
 N 220 250 220 270 {lab=DELAY1}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MP6 l=0.29u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN6 l=0.29u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MP6 l=0.34u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN6 l=0.34u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 200 0 1 {name=l11 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 420 300 0 1 {name=l12 sig_type=std_logic lab=VSS}
 N 380 200 380 250 {lab=DELAY1}
@@ -88,8 +88,8 @@ N 380 250 380 300 {lab=DELAY1}
 N 420 230 420 250 {lab=DELAY2}
 N 420 250 420 270 {lab=DELAY2}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP7 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN7 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MN7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 200 0 1 {name=l13 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 620 300 0 1 {name=l14 sig_type=std_logic lab=VSS}
 N 580 200 580 250 {lab=DELAY2}
@@ -97,8 +97,8 @@ N 580 250 580 300 {lab=DELAY2}
 N 620 230 620 250 {lab=DELAY3}
 N 620 250 620 270 {lab=DELAY3}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MP8 l=0.13u w=16u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MN8 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MP8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MN8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 200 0 1 {name=l15 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 820 300 0 1 {name=l16 sig_type=std_logic lab=VSS}
 N 780 200 780 250 {lab=DELAY3}

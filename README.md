@@ -79,7 +79,8 @@ all are met but the charge row.
 
 The power bench runs 40 clocks of the Nyquist tone in normal mode and then
 40 in test mode, with each net of the routed encoder loaded by its
-capacitance from the flow's SPEF, and the row takes the worse mode. The
+capacitance from the flow's SPEF and each kit cell simulated as extracted
+from the kit's layout, and the row takes the worse mode. The
 split at tt is below. The bench runs at `reltol=1e-3` with KLU, not at the
 sign-off's 1e-4, because a run at 1e-4 did not finish within 30 minutes. A
 pair of runs of the same deck on an earlier encoder read `power_mw` 0.13%
@@ -92,9 +93,11 @@ wires and test mode).
 | Test mode | 6.43 | 3.54 | 0.02 | 0.38 | 3.56 | 13.93 |
 
 The clock buffer's share is the current that its PMOS sources and bulks draw
-from AVDD, an upper estimate. The routed encoder's clock tree holds 14
-buffers (the flow bench's `clock_buffers`), and the decimation ring is a
-twisted ring of 9 flops behind the test clock gate.
+from AVDD, an upper estimate. The routed encoder's clock tree holds 9
+buffers on CLKD (the flow bench's `clock_buffers`), and its two clock gates
+drive their flops without buffers. The decimation ring is a twisted ring of
+9 flops behind the test clock gate, and TOUT's four flops take a clock edge
+only when they load.
 
 ## Commands
 
@@ -207,7 +210,7 @@ One `signoff sim signoff/rollcheck.toml logic --corner tt --samples 0` run of
 this version made 11,218 checks over 2,739 CLKD edges with 0 failures (model
 with the encoder RTL). The planted fault `tests/faults/test_gate_enable.patch`
 opens the test clock gate on test_mode alone, and the same run on a patched
-copy gave 2,688 failures.
+copy gave 2,687 failures.
 
 ## Files
 
@@ -217,7 +220,7 @@ copy gave 2,688 failures.
 | `spice/` | Hand-written upper levels (slice, array, rollcheck), the array with its drawn clock spine as resistors for the clock bench, and the encoder's d_cosim wrapper |
 | `rtl/` | Encoder and its own testbench, the converter model with its run harness, and the logic testbench around the model |
 | `synth/` | Yosys script and the script that puts the routed encoder netlist in the kit's pin order and loads each net with its wire capacitance from the flow's SPEF |
-| `flow/` | The encoder's stock OpenROAD flow: its configuration, constraints, the script that resizes the clock tree's leaves, the report script and the script that runs it |
+| `flow/` | The encoder's stock OpenROAD flow: its configuration, constraints, the script that resizes the clock tree's leaves and takes the buffers out behind the clock gates, the report script and the script that runs it |
 | `benches/` | ngspice decks and their post scripts |
 | `rollcheck/` | ENOB, reorder of the test-mode capture, aperture fit, the benches' waveform analysis, and the model and agreement command benches with the slice characterisation |
 | `layout/` | Magic script of the slice array, the GDS post-step for rppd, the script that reduces the extraction, the wiring report, the picture script and the rule scripts in `layout/rules/` |
