@@ -11,10 +11,10 @@ which runs ``signoff sim crossings/crossings.toml BENCH --corner CORNER
 a checkout whose bias and slice schematics equal this version's, before the
 last resize of the clock buffer, which they do not use. With no mismatch samples,
 the offset bench gives the nominal offset of one die, not a sigma. The clock
-runs were made with ``signoff sim crossings/crossings.toml clock --corner
-CORNER --samples 0``, the command that ``make crossings`` runs for that
-bench, on this version's clock buffer with 35 fF on CLKD (the routed clock
-tree's root, the DCLK driver and the route). The bias runs were repeated
+runs were made on 2026-12-26 with ``signoff sim crossings/crossings.toml
+clock --corner CORNER --samples 0``, the command that ``make crossings``
+runs for that bench, on this version's clock buffer with 37.4 fF on CLKD
+(the routed clock tree's root, the DCLK driver and the route). The bias runs were repeated
 with this version's bias bench, which also fails a tail current under half
 of its design value, and gave the same start-up times and tail currents.
 The encoder is logic and has no transistor bench here, and the whole converter was not run at these corners.
@@ -130,22 +130,22 @@ Figures that miss a row of the sign-off are marked with "(missed)".
      - 515, 485
    * - clkbuf (clock)
      - CLKD after CLKA, ps (at least 600 when slow, at most 900 when fast)
-     - 675
-     - 667
-     - 717
-     - 597
+     - 674
+     - 669
+     - 722
+     - 595
    * - clkbuf (clock)
      - CLKD after CLK, ps (inside the 1000 ps period)
      - 856
-     - 791
-     - 900
-     - 682
+     - 793
+     - 905
+     - 680
    * - clkbuf (clock)
      - buffer current, uA, and charge ratio (at most 2 at tt)
-     - 2363, 4.29
-     - 2489, 4.40
-     - 2293, 4.50
-     - 3116, 4.12
+     - 2317, 4.21
+     - 2435, 4.31
+     - 2248, 4.41
+     - 3055, 4.04
    * - ladder and slices (offset)
      - offset at taps 1, 8 and 15, mV, nominal
      - 0.88, 0.88, 0.88
@@ -171,6 +171,6 @@ pair at tap 15 now stays in saturation at every crossing, and the input load
 stays under 1.0 pF, so the fast and hot rows of the sign-off are met.
 
 The clock buffer meets every clock row at the crossings, with its slowest
-edge (36.4 ps) and its latest CLKD (900 ps after CLK) at slow_fast_passives.
-Its charge over a CLKA rise is 4.1 to 4.5 times the CLKA charge at every
+edge (36.4 ps) and its latest CLKD (905 ps after CLK) at slow_fast_passives.
+Its charge over a CLKA rise is 4.0 to 4.4 times the CLKA charge at every
 crossing, as at tt, where the ``clock_charge`` row (at most 2) is open.

@@ -110,9 +110,8 @@ long records from the real-number model, whose slices are characterised on
 the schematics at the same corner. A row marked as listed is not met yet,
 and its reason and best figure are in the open items (``signoff/pending``).
 
-The figures below are from the second ``.ci/run`` of commit e48296f on
-2026-12-25 (the first run, of commit 4bb925d, gave the same figures but
-stopped the converter at ss_cold at its 30-minute time-out). The stretch
+The figures below are from the ``.ci/run`` of commit 20b3500 on
+2026-12-26. The stretch
 row ``model_enob_2048`` is printed as not run, because one of its 24 model
 runs (die 2 at ss_cold) stopped in its characterisation. The other 23 gave
 worst dies of 3.35, 3.35, 3.58 and 3.42 bit at tt, ss, ss_cold and ff,
@@ -150,21 +149,22 @@ input-referred noise.
 Power
 -----
 
-The macro draws 13.27 mW at tt in normal mode and 13.93 mW in test mode,
+The macro draws 13.36 mW at tt in normal mode and 13.76 mW in test mode,
 where the decimation registers take their clock. The figures are from the
 power bench of the same run, with the slice array extracted, the bias and
-clock buffer as schematics and the encoder as the flow's routed kit cells
-with every net's wire capacitance from the flow's SPEF.
+clock buffer as schematics and the encoder as the flow's routed netlist,
+each kit cell extracted from the kit's layout and every net loaded with its
+wire capacitance from the flow's SPEF.
 
 =================  ===========  ===========
 Share, mW          Normal mode  Test mode
 =================  ===========  ===========
-Slices             6.45         6.43
-Clock buffer       3.54         3.54
+Slices             6.45         6.44
+Clock buffer       3.46         3.46
 Bias               0.02         0.02
 Ladder, net        0.38         0.38
-Encoder (DVDD)     2.89         3.56
-Total              13.27        13.93
+Encoder (DVDD)     3.05         3.47
+Total              13.36        13.76
 =================  ===========  ===========
 
 The clock buffer's share is the current that its PMOS sources and bulks

@@ -31,12 +31,9 @@ over temperature.
 
 ## Results
 
-The figures below were made by `.ci/run` in a fresh clone with an empty HOME
-on 2026-12-25, run twice. The first run (commit 4bb925d) made every figure
-but the converter's at ss_cold, whose run passed the sign-off's 30-minute
-time-out while every core was busy, so that run ended SIGNOFF FAIL. The
-second run (commit e48296f) differs only in giving the converter, ramp and
-power runs an hour each. The converter, ramp, power and agreement benches
+The figures below were made by `.ci/run` of commit 20b3500 in a fresh clone
+with an empty HOME on 2026-12-26, which passed in 32.5 minutes with SIGNOFF
+OPEN on both configurations. The converter, ramp, power and agreement benches
 run the slice array's reduced extraction with the schematic bias and clock
 buffer around it, and the array configuration runs its decision bench on the
 same extraction. The leaf-cell benches run the schematics, and the model
@@ -52,11 +49,11 @@ rows not met stand with their reasons in `signoff/pending`.
 | Tone amplitude in the codes over the source's (converter) | at least 0.95 | 0.971 | 1.009 | 0.996 | 0.961 | extracted array |
 | Largest code error at the fitted aperture delay (converter) | at most 1 LSB | 1 | 1 | 1 | 1 | extracted array |
 | Test-mode codes differing from DOUT, 7 kept codes (converter) | 0 | 0 | 0 | 0 | 0 | extracted array |
-| Capture margin with the routed clock tree (converter) | at least 0 ps | 188 | 61 | 97 | 259 | extracted array |
-| Tap 8 ripple with the Nyquist tone (converter) | at most 2 mV | 1.77 | 1.44 | 1.16 | 2.25 | extracted array, missed at ff |
+| Capture margin with the routed clock tree (converter) | at least 0 ps | 193 | 60 | 97 | 264 | extracted array |
+| Tap 8 ripple with the Nyquist tone (converter) | at most 2 mV | 1.78 | 1.44 | 1.16 | 2.26 | extracted array, missed at ff |
 | Missing codes on a slow ramp (ramp) | 0 | 0 | | | | extracted array |
-| Power, worse of normal and test mode, encoder with its routed wires (power) | at most 14 mW | 13.93 | | | | extracted array and routed encoder cells |
-| Clock buffer charge per cycle over one CLKA rise (clock) | at most 2 | 4.24 | | | | schematic, missed |
+| Power, worse of normal and test mode, encoder with its routed wires (power) | at most 14 mW | 13.76 | | | | extracted array and routed encoder, kit cells extracted |
+| Clock buffer charge per cycle over one CLKA rise (clock) | at most 2 | 4.15 | | | | schematic, missed |
 | Final tail current of the bias, lower ramp (bias) | at least 100 uA | 204 | 237 | 128 | 189 | schematic |
 | Start-up after the supply (bias) | at most 1000 ns | 141 | 604 | 166 | 304 | schematic |
 | Decision time at 5 mV, taps 1, 8 and 15 (array decision) | at most 350 ps | | 337.3 | 359.0 | | extracted array, missed at ss and ss_cold (a repeated decision can come out wrong) |
@@ -69,7 +66,7 @@ rows not met stand with their reasons in `signoff/pending`.
 | Model ENOB against the transistors' (agreement) | at most 0.25 bit | 0.09 | | | | model and extracted array |
 | Worst model ENOB over 2048-point records, five dies, stretch (model) | at least 3.7 bit | 3.35 | 3.35 | 3.58 | 3.42 | model, missed |
 | Logic bench failures (logic) | 0 | 0 | | | | model and encoder RTL |
-| Setup and hold slack at slow and fast, 5% derate, route violations (flow) | at least 0 ns, 0 | 0.016, 0.053, 0 | | | | routed encoder |
+| Setup and hold slack at slow and fast, 5% derate, route violations (flow) | at least 0 ns, 0 | 0.051, 0.030, 0 | | | | routed encoder |
 | DRC errors and LVS of the drawn array (`signoff/array.toml`) | 0, match | 0, match | | | | layout |
 
 The stretch figures are the worst of the dies that ran, because die 2 at
@@ -89,8 +86,8 @@ wires and test mode).
 
 | Power at tt, mW | Slices | Clock buffer | Bias | Ladder | Encoder | Total |
 |---|---|---|---|---|---|---|
-| Normal mode | 6.45 | 3.54 | 0.02 | 0.38 | 2.89 | 13.27 |
-| Test mode | 6.43 | 3.54 | 0.02 | 0.38 | 3.56 | 13.93 |
+| Normal mode | 6.45 | 3.46 | 0.02 | 0.38 | 3.05 | 13.36 |
+| Test mode | 6.44 | 3.46 | 0.02 | 0.38 | 3.47 | 13.76 |
 
 The clock buffer's share is the current that its PMOS sources and bulks draw
 from AVDD, an upper estimate. The routed encoder's clock tree holds 9
@@ -231,29 +228,28 @@ copy gave 2,687 failures.
 
 ## CPU time
 
-The table gives the time of every bench run in the first `.ci/run` of
-commit 4bb925d, taken from the times of each run's folder, from its first
-file to its last. Every run is one single-threaded job, except the flow,
-which runs on two threads. The two sign-off configurations run side by side
-and each starts as many jobs as there are cores, so for most of the run
-about 16 jobs shared the 8 cores, and each figure is about twice that run's
-CPU time. That run took 51 minutes, against CI's aim of 30, because the
-power and ramp runs started only after the offset and model runs.
+The table gives the time of every bench run in the `.ci/run` of commit
+20b3500, taken from the times of each run's folder, from its first file to
+its last. Every run is one single-threaded job, except the flow, which runs
+on two threads. The two sign-off configurations run side by side and each
+starts as many jobs as there are cores, so up to 16 jobs shared the 8 cores,
+and a figure can be up to twice that run's CPU time. The whole run took
+32.5 minutes, against CI's aim of 30.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| converter (tt, ss, ss_cold, ff) | 4 | 1290, 1023, over 1800, 1441 | over 5554 |
-| model (characterisation, noise and eight Icarus runs) | 24 | 86 to 167 | 3361 |
-| offset | 120 | 11 to 31 | 2493 |
-| power (40 clocks in each mode) | 1 | 1719 | 1719 |
-| ramp | 1 | 1113 | 1113 |
-| agreement (converter in normal mode, characterisation, one Icarus run) | 1 | 774 | 774 |
-| array decision, extracted (`signoff/array.toml`) | 2 | 305, 391 | 696 |
-| clock | 4 | 121 to 143 | 526 |
-| flow (OpenROAD, two threads) | 1 | 285 | 285 |
-| preamp | 5 | 28 to 41 | 169 |
-| recovery | 4 | 29 to 34 | 130 |
-| decision | 2 | 13, 15 | 29 |
-| logic (Icarus, encoder in the model) | 1 | 26 | 26 |
-| bias | 4 | 5 to 6 | 22 |
-| noise | 4 | 1 or less | 3 |
+| converter (tt, ss, ss_cold, ff) | 4 | 998, 883, 1877, 1053 | 4812 |
+| model (characterisation, noise and eight Icarus runs) | 24 | 48 to 104 | 1978 |
+| ramp | 1 | 1867 | 1867 |
+| offset | 120 | 7 to 22 | 1383 |
+| power (40 clocks in each mode) | 1 | 1271 | 1271 |
+| agreement (converter in normal mode, characterisation, one Icarus run) | 1 | 1176 | 1176 |
+| array decision, extracted (`signoff/array.toml`) | 2 | 164, 249 | 413 |
+| clock | 4 | 80 to 97 | 346 |
+| flow (OpenROAD, two threads) | 1 | 171 | 171 |
+| preamp | 5 | 21 to 32 | 124 |
+| recovery | 4 | 17 to 25 | 79 |
+| decision | 2 | 8, 9 | 17 |
+| logic (Icarus, encoder in the model) | 1 | 17 | 17 |
+| bias | 4 | 3 to 4 | 14 |
+| noise | 4 | 1 or less | 2 |
