@@ -2215,8 +2215,8 @@ Four changes were kept.
   in normal mode. TSTB stays behind the test gate.
 * The flow buffers the outputs only (``BUFFER_PORTS_ARGS = -outputs``), since
   each thermometer bit comes from a slice's own driver and feeds one flop.
-* The CLKD path of the clock buffer is sized for the 38 fF that it drives
-  now (MP7/MN7 2/1 um, MP8/MN8 6/3 um, P/N), and its delay pairs are
+* The CLKD path of the clock buffer is sized for the 37.4 fF that it
+  drives now (MP7/MN7 2/1 um, MP8/MN8 6/3 um, P/N), and its delay pairs are
   0.34 um long instead of 0.29 um, which holds CLKD within 7 ps of its former
   place after CLKA. The CLKA chain is unchanged.
 

@@ -266,7 +266,7 @@ def main():
     # Check that every cell is simulated as extracted from the kit's layout
     # The kit's SPICE cells carry no wiring, so a cell missing from the
     # configuration would leave its inner capacitance out of the power figure.
-    kinds = sorted({line.split()[-1] for line in lines})
+    kinds = sorted({cell for cell, _, _ in instances} | {CLOCK_BUFFER})
     unlisted = [kind for kind in kinds if kind not in extracted]
     if unlisted:
         fail(f"{config} does not take {', '.join(unlisted)} from the kit's layout "

@@ -25,7 +25,7 @@ CLKA low 466 ps at ss} 630 20 0 0 0.2 0.2 {}
 T {CLKD taken from STAGE1, lagging CLKA fall:
 rises 0.91 ns after CLK at ss, inside the period} 180 400 0 0 0.25 0.25 {}
 T {l=0.34u pair sets the CLKD lag} 180 480 0 0 0.25 0.25 {}
-T {MP7/MN7 and MP8/MN8 sized for the 38 fF
+T {MP7/MN7 and MP8/MN8 sized for the 37.4 fF
 of the tree root, DCLK buffer and route} 620 480 0 0 0.25 0.25 {}
 
 C {ipin.sym} -120 -50 0 0 {name=p1 lab=CLK}
